@@ -35,9 +35,9 @@ VIEWS := build/views/$(LIB).lef build/views/$(LIB).tlef build/views/$(LIB).v
 views: $(VIEWS)
 build/views/$(LIB).lef: $(GDS) views/lef.py views/gdsutil.py cells/library.py
 	@$(PY) -m views.lef $@ $(CELLS)
-build/views/$(LIB).tlef build/views/$(LIB)_full.tlef: views/tlef.py views/lef.py
+build/views/$(LIB).tlef build/views/$(LIB)_full.tlef: views/tlef.py views/lef.py .venv/.done
 	@$(PY) -m views.tlef build/views/$(LIB).tlef build/views/$(LIB)_full.tlef
-build/views/$(LIB).v: views/verilog.py cells/library.py
+build/views/$(LIB).v: views/verilog.py cells/library.py .venv/.done
 	@$(PY) -m views.verilog $@ $(CELLS)
 update-views: $(VIEWS)
 	cp $(VIEWS) views/

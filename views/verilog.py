@@ -6,6 +6,7 @@ the DETFFs).  Each cell has a `specify` block: a path per input->output arc
 (and $setup/$hold on the triggering edges of the flops), with unit delays
 until Liberty timing replaces them.
 Usage: python3 -m views.verilog OUT.v CELL..."""
+import os
 import re
 import sys
 
@@ -59,6 +60,7 @@ def main(argv):
     except library.UnknownCell as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     with open(out, "w") as f:
         f.write(text)
     print(f"[verilog] {out}: {len(cells)} modules")
