@@ -8,7 +8,19 @@ from cells import library
 from views.gdsutil import CellGeom
 
 HD_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
-HD_NAME = {"tiehi_1": "conb_1", "tielo_1": "conb_1", "tap_1": "tapvpwrvgnd_1"}
+HD_NAME = {"tiehi_1": "conb_1", "tielo_1": "conb_1", "tap_1": "tapvpwrvgnd_1",
+           # flops beside the kit's rising-edge flop (a DETFF at f = dfxtp_1 at 2f)
+           "detffs_1": "dfxtp_1", "detffm_1": "dfxtp_1", "detffp_1": "dfxtp_1",
+           "dff_1": "dfxtp_1",
+           # hd has no 4:2 compressor: two full adders do its work
+           "cmp42_1": "2 x fa_1"}
+
+
+def hd_area(hd, ref):
+    """Area of a kit reference `name` or `k x name`; None when unknown."""
+    k, _, name = ref.rpartition(" x ")
+    a = hd.get(name)
+    return a * int(k or 1) if a else None
 
 
 def hd_sizes():
@@ -33,7 +45,7 @@ def main(argv):
             rec = library.get(c)
             w, h = CellGeom(f"build/gds/{rec['name']}.gds", rec["name"]).boundary()
             ref = HD_NAME.get(rec["short"], rec["short"])
-            rows.append((rec["name"], round(w / 0.46), w, w * h, ref, hd.get(ref)))
+            rows.append((rec["name"], round(w / 0.46), w, w * h, ref, hd_area(hd, ref)))
     except (library.UnknownCell, FileNotFoundError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

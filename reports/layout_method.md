@@ -40,5 +40,7 @@ Why a script and not lclayout for the released cells:
 | fatg_1 | gdstk script | split transmission gates in neighbouring half-height columns, five met1 lanes; lclayout: no route at iteration 661 when stopped at 300 s |
 | cmp42_1 | gdstk script | two mirror FAs, the second mirrored from the right edge; li1 bands beside the pad row as extra tracks; lclayout: still placing 56 devices at 300 s |
 | detffs_1 | gdstk script | four strips, transmission-gate pairs cross-paired so each poly column carries one clock; lclayout: 1000 iterations, no route (83 s) |
+| detffm_1 | gdstk script | four strips; TG and clocked-inverter devices cross-paired so each gate column carries one net (Euler-path search, 3 breaks); wiring tables from a small negotiated-congestion router; lclayout: 1000 iterations, no route (265 s dijkstra; steiner killed at 300 s) |
+| dff_1 | gdstk script | five diffusion islands, ten shared n/p gate columns; lclayout: 1000 iterations, no route (225 s dijkstra; steiner killed at 300 s) |
 
 Per-cell details (circuit, sizing, every lclayout attempt) are in `cells/<cell>/NOTES.md`.
