@@ -53,6 +53,28 @@ def gds_path(name, must_exist=True):
     return p
 
 
+def vet_gds(name):
+    """Path of the cell's GDS after checking that it reads, holds the cell
+    and the cell has shapes (Magic alone would only report a missing netlist)."""
+    p = gds_path(name)
+    top = cell(name)["name"]
+    try:
+        import klayout.db as db
+    except ImportError:
+        raise SignoffError("missing python module klayout.db (pip install klayout)")
+    ly = db.Layout()
+    try:
+        ly.read(p)
+    except Exception as e:
+        raise SignoffError(f"cannot read GDS {p}: {str(e).splitlines()[0]}")
+    c = ly.cell(top)
+    if c is None:
+        raise SignoffError(f"GDS {p} has no cell named {top}")
+    if c.bbox().empty():
+        raise SignoffError(f"GDS {p}: cell {top} has no shapes")
+    return p
+
+
 def cdl_path(name, must_exist=True):
     c = cell(name)
     p = os.path.join("cells", c["short"], f"{c['name']}.cdl")

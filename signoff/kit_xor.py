@@ -64,9 +64,19 @@ def main(argv):
             if not os.path.exists(path):
                 raise FileNotFoundError(f"{path}: no such GDS")
             ly = kdb.Layout()
-            ly.read(path)
-            rows.append((c["name"], *nearest(regions(ly, ly.cell(c["name"])), kit)))
-    except (library.UnknownCell, FileNotFoundError) as e:
+            try:
+                ly.read(path)
+            except RuntimeError as e:
+                raise ValueError(f"cannot read GDS {path}: {str(e).splitlines()[0]}")
+            cell = ly.cell(c["name"])
+            if cell is None:
+                raise ValueError(f"GDS {path} has no cell named {c['name']}")
+            ours = regions(ly, cell)
+            if all(r.is_empty() for r in ours):   # nothing to compare: no pass
+                raise ValueError(f"GDS {path}: cell {c['name']} has no diff, poly, "
+                                 "li1 or met1 shapes")
+            rows.append((c["name"], *nearest(ours, kit)))
+    except (library.UnknownCell, FileNotFoundError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     bad = 0

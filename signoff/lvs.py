@@ -54,7 +54,7 @@ quit -noprompt
 def extract(name, d):
     """Magic LVS extraction of the lone cell into d; return the netlist path."""
     c = common.cell(name)
-    gds = os.path.abspath(common.gds_path(name))
+    gds = os.path.abspath(common.vet_gds(name))
     tcl = os.path.join(d, "extract.tcl")
     with open(tcl, "w") as f:
         short = "ext2spice short resistor\n" if c["kind"] in ("tap", "fill") else ""

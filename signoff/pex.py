@@ -74,7 +74,7 @@ def subckt_ports(path, top):
 
 def extract(name):
     c = common.cell(name)
-    gds = os.path.abspath(common.gds_path(name))
+    gds = os.path.abspath(common.vet_gds(name))
     d = os.path.join(common.out_dir(name), "pex")
     os.makedirs(d, exist_ok=True)
     tcl = os.path.join(d, "pex.tcl")

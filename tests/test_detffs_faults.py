@@ -7,7 +7,7 @@ inverter I1 and its steering pass gate M2 (the TG o1 -> A).
       uncut GDS must match, so the test sees the cut and not a broken set-up).
   (b) netlist: a copy of the cell's netlist (the R+C extracted one when
       signoff.pex made it, else the hand CDL) in which M2's two devices take a
-      new net o1_cut instead of o1; signoff.sim_flop (random D, both edges) must
+      new net o1_cut instead of o1; signoff.sim_flop (random D, both edges; tt, 64 bits) must
       report disagreement with the model Q = D, while the unmodified netlist passes.
 
     /work/main/.venv/bin/python -m pytest tests/test_detffs_faults.py -v
@@ -96,7 +96,9 @@ def _netlist_with_cut(src, dst):
 
 
 def _sim(netlist):
-    r = subprocess.run([PY, "-m", "signoff.sim_flop", SHORT, "--netlist", netlist],
+    # one corner, 64 bits (the minimum): the full run is the sign-off loop's
+    r = subprocess.run([PY, "-m", "signoff.sim_flop", SHORT, "--netlist", netlist,
+                        "--corner", "tt", "--bits", "64"],
                        cwd=ROOT, capture_output=True, text=True, timeout=900)
     return r.returncode, r.stdout + r.stderr
 

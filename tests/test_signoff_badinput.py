@@ -146,3 +146,76 @@ def test_missing_tool(root):
     env = dict(os.environ, PATH=str(tools))
     one_line(*run(root, "signoff.pex", "inv_1", env=env), "missing tool 'magic'")
     one_line(*run(root, "signoff.drc_klayout", "inv_1", env=env), "missing tool 'klayout'")
+
+
+# ---- no check passes on an empty or missing input (issue #8) ---------------
+def _bad_gds(path, how, top):
+    """Write a bad GDS: zero bytes, a GDS without `top`, or `top` with no shapes."""
+    import klayout.db as db
+    if how == "zero":
+        path.write_bytes(b"")
+        return
+    lay = db.Layout()
+    c = lay.create_cell(top if how == "emptycell" else "other_cell")
+    if how == "nocell":
+        c.shapes(lay.layer(68, 20)).insert(db.Box(0, 0, 460, 2380))
+    lay.write(str(path))
+
+
+GDS_MSG = {"zero": "cannot read GDS", "nocell": "has no cell named", "emptycell": ""}
+GDS_STEPS = [("contexts", "inv_1"), ("drc_magic", "inv_1"), ("drc_klayout", "inv_1"),
+             ("lvs", "inv_1"), ("pex", "inv_1"), ("sim_flop", "detffs_1")]
+
+
+@pytest.mark.parametrize("how", sorted(GDS_MSG))
+@pytest.mark.parametrize("mod,short", GDS_STEPS)
+def test_bad_gds_fails(root, mod, short, how):
+    """Each GDS-reading step fails in one line naming the GDS on an empty
+    file, a GDS without the cell, and the cell without shapes."""
+    shutil.copy(os.path.join(ROOT, "build", "gds", "sky130_cl7__tap_1.gds"),
+                root / "build" / "gds")
+    put_cdl(root, "signoff_good.cdl")
+    rel = f"build/gds/sky130_cl7__{short}.gds"
+    _bad_gds(root / rel, how, f"sky130_cl7__{short}")
+    one_line(*run(root, f"signoff.{mod}", short), rel, GDS_MSG[how])
+
+
+@pytest.mark.parametrize("how", sorted(GDS_MSG))
+def test_bad_gds_fails_kit_xor(root, how):
+    rel = "build/gds/sky130_cl7__inv_1.gds"
+    _bad_gds(root / rel, how, "sky130_cl7__inv_1")
+    rc, out, err = run(root, "signoff.kit_xor", "inv_1")
+    assert rc != 0 and "[kit-xor]" not in out, out
+    one_line(rc, out, err, rel, GDS_MSG[how])
+
+
+@pytest.mark.parametrize("mod", ["cdl", "lvs"])
+def test_zero_byte_cdl(root, mod):
+    (root / "cells" / "inv_1").mkdir()
+    (root / "cells" / "inv_1" / "sky130_cl7__inv_1.cdl").write_text("")
+    one_line(*run(root, f"signoff.{mod}", "inv_1"), "cells/inv_1/sky130_cl7__inv_1.cdl",
+             "no .subckt")
+
+
+@pytest.mark.parametrize("mod,short", [("sim", "inv_1"), ("sim_flop", "detffs_1")])
+def test_zero_byte_netlist(root, mod, short):
+    (root / "empty.spice").write_text("")
+    one_line(*run(root, f"signoff.{mod}", short, "--netlist", "empty.spice"),
+             "empty.spice", f"no .subckt sky130_cl7__{short}")
+
+
+def test_sim_flop_missing_netlist(root):
+    one_line(*run(root, "signoff.sim_flop", "detffs_1", "--netlist", "nowhere.spice"),
+             "missing netlist", "nowhere.spice")
+    one_line(*run(root, "signoff.sim_flop", "detffs_1"), "missing GDS",
+             "build/gds/sky130_cl7__detffs_1.gds")
+
+
+@pytest.mark.parametrize("mod,short", [("sim", "inv_1"), ("sim_flop", "detffs_1")])
+def test_netlist_without_devices(root, mod, short):
+    """A .subckt with the right ports and no device is no pass."""
+    ports = " ".join(__import__("cells.library", fromlist=["ports"]).ports(short))
+    (root / "nodev.spice").write_text(f".subckt sky130_cl7__{short} {ports}\n.ends\n")
+    rc, out, err = run(root, f"signoff.{mod}", short, "--netlist", "nodev.spice")
+    assert rc != 0 and "Traceback" not in out + err, out + err
+    assert "no devices" in out + err, out + err

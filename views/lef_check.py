@@ -45,7 +45,14 @@ def check(lef, gds_dir="build/gds"):
         return [f"{lef}: no MACRO found"]
     for name, m in macros.items():
         c = library.get(name)
-        g = CellGeom(f"{gds_dir}/{c['name']}.gds", c["name"])
+        try:
+            g = CellGeom(f"{gds_dir}/{c['name']}.gds", c["name"])
+        except RuntimeError as e:   # klayout cannot read the file
+            raise ValueError(f"{gds_dir}/{c['name']}.gds: cannot read GDS "
+                             f"({str(e).splitlines()[0]})")
+        if g.region(T.PR_BOUNDARY).is_empty():   # nothing to check the LEF against
+            errors.append(f"{name}: no prBoundary in {gds_dir}/{c['name']}.gds")
+            continue
         w, h = g.boundary()
         if abs(w - m["size"][0]) > 1e-6 or abs(h - m["size"][1]) > 1e-6:
             errors.append(f"{name}: SIZE {m['size']} != GDS boundary ({w}, {h})")
@@ -60,6 +67,9 @@ def check(lef, gds_dir="build/gds"):
                 y = 0 if pin == "VGND" else h
                 net = {"met1": g.rails().interacting(kdb.Region(kdb.Box(0, round(y / DBU) - 1, 1, round(y / DBU) + 1)))}
             else:
+                if pin not in labels:
+                    errors.append(f"{name}: pin {pin} has no li1 label in the GDS")
+                    continue
                 pli, pm1 = g.pin_shapes(*labels[pin])
                 net = {"li1": pli, "met1": pm1}
             for layer, reg in m["pins"][pin]:
