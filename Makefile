@@ -11,7 +11,7 @@ GDS := $(foreach c,$(CELLS),build/gds/$(LIB)__$(c).gds)
 # run a step and print its wall time: $(call timed,NAME,COMMAND)
 timed = t=$$(date +%s); $(2); rc=$$?; echo "[time] $(1) $$(( $$(date +%s) - t )) s"; exit $$rc
 
-.PHONY: all venv cells views update-views reports signoff test platform block lclayout clean
+.PHONY: all venv cells views update-views reports signoff test platform block lclayout clean datasheets compare
 all: cells views reports
 
 venv: .venv/.done
@@ -61,6 +61,15 @@ test: all
 	@$(call timed,lef-check,$(PY) -m views.lef_check build/views/$(LIB).lef)
 	@$(call timed,kit-xor,$(PY) -m signoff.kit_xor $(CELLS))
 	@$(call timed,pytest,$(PY) -m pytest -q -n $(NPROC) -m "not block" tests)
+
+## datasheets: one page + picture per cell in docs/datasheets/ from the committed Liberty
+## files and the GDS; `make test` checks the committed pages equal the regenerated ones
+datasheets: cells
+	@$(PY) -m views.datasheet docs/datasheets $(CELLS)
+
+## compare: sky130_cl7 against sky130_fd_sc_hd, reports/vs_hd.md (one ngspice per cell and corner)
+compare: cells
+	@$(call timed,compare,$(PY) -m compare.run -j 3)
 
 ## platform: the OpenROAD-flow-scripts platform in build/platform/sky130_cl7
 platform: cells views

@@ -1,0 +1,160 @@
+# sky130_cl7 against sky130_fd_sc_hd (Magic R+C, one ngspice bench)
+
+Regenerate: `make compare` (a deck whose text and netlists are unchanged since its last successful run is read back; `--fresh` reruns all). This report: 1944 s (-j 3 on 8 cores), 26 decks run, 0 read back; decks, logs and waveforms in build/compare/, kit netlists in build/compare/hd/.
+
+## Method
+
+* **Extraction.** Ours: `python -m signoff.pex <cell>` (re-run when the netlist is older than the GDS). hd: the same Magic Tcl text (`signoff.pex.TCL`: extract all, extresist tolerance 10, ext2spice lvs, cthresh 0, extresist on) run on `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds` with the hd cell as top, into build/compare/hd/.
+* **Driver.** Every input pin is driven by the R+C netlist of the *same library's* inv_1 (fed by an ideal source with a 50 ps 0-100 % ramp). Why: each library is measured as it would sit in a chain of its own cells, so a larger input capacitance or a weaker inv_1 shows up in the numbers instead of being hidden by an ideal source. Consequence: the input slew at the pin differs between the libraries (listed as `pin slew`); delays are measured from the cell's input pin, not from the source.
+* **Load.** Each output drives 4 inv_1 inputs of the same library (R+C netlists), through a 0 V ammeter.
+* **Supplies.** Cell, drivers, clock driver and loads have separate VDD sources; energy is the cell's own supply only unless a row says otherwise.
+* **Delay**: input pin 50 % -> output pin 50 %; per arc the worst over all sensitizing side-input states (and, for non-unate arcs, both input directions).
+* **Energy** (`E_total`): VDD x charge drawn from the cell supply over the window of one input edge (tt 2 ns, ss 3 ns); on an output rise it includes the charge put on the load. `E_int` = E_total - VDD x charge passed into the load (internal energy). Per arc: mean over the sensitizing states. A window in which one input edge switches two outputs (ha/fa) is counted for both arcs. An output fall can show a small negative E_total (charge coupled back into VDD through the gate-drain capacitances); the per-cell mean is over rise and fall.
+* **Leakage**: VDD x DC current of the cell supply (`op`), mean over all input states (flops: static holds, see the flop section).
+* **Area**: cell boundary (ours: GDS boundary, row 2.38 um; hd: LEF SIZE, row 2.72 um).
+* Corners: tt = `.lib sky130.lib.spice tt`, 25 C, 1.8 V; ss = `ss`, 100 C, 1.6 V.
+* **Runs.** One ngspice process per library, cell and corner (`.option klu`): it loads the models once and runs the leakage `op`s and every transient of that cell from its .control block, re-programming the input sources with `alter` between analyses.
+* ratio = ours / hd (below 1: ours smaller, faster or cheaper). No pass marks.
+
+## Combinational cells, tt (25 C, 1.8 V)
+
+| cell | area um^2 ours / hd / ratio | leakage pW ours / hd / ratio | worst delay ps ours / hd / ratio | mean delay ps ours / hd / ratio | mean E_total fJ ours / hd / ratio | mean E_int fJ ours / hd / ratio | mean pin slew ps ours / hd |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 3.284 / 3.754 / 0.88 | 4.6 / 4.7 / 0.98 | 137.4 / 111.8 / 1.23 | 102.4 / 87.5 / 1.17 | 15.11 / 20.78 / 0.73 | 2.64 / 3.87 / 0.68 | 38.3 / 32.7 |
+| xor2_1 | 7.664 / 8.758 / 0.87 | 17.6 / 15.5 / 1.13 | 407.4 / 300.6 / 1.36 | 263.2 / 221.1 / 1.19 | 21.07 / 27.99 / 0.75 | 8.60 / 11.09 / 0.78 | 70.6 / 50.7 |
+| maj3_1 | 9.853 / 10.010 / 0.98 | 16.2 / 22.7 / 0.71 | 287.3 / 416.1 / 0.69 | 247.4 / 299.1 / 0.83 | 23.60 / 30.32 / 0.78 | 11.13 / 13.42 / 0.83 | 55.7 / 40.0 |
+| ha_1 | 10.948 / 12.512 / 0.88 | 21.9 / 28.3 / 0.77 | 604.3 / 333.9 / 1.81 | 393.4 / 255.0 / 1.54 | 37.07 / 46.28 / 0.80 | 16.30 / 18.10 / 0.90 | 64.1 / 43.0 |
+| fa_1 | 18.612 / 20.019 / 0.93 | 35.2 / 37.0 / 0.95 | 560.0 / 632.9 / 0.88 | 374.4 / 413.2 / 0.91 | 44.20 / 50.17 / 0.88 | 23.41 / 21.99 / 1.06 | 127.5 / 75.5 |
+
+### Arcs, tt
+
+| cell | arc | out | runs | delay ps ours | delay ps hd | ratio | E_total fJ ours | E_total fJ hd | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A -> Y | rise | 1 / 1 | 137.4 | 111.8 | 1.23 | 30.58 | 41.99 | 0.73 |
+| inv_1 | A -> Y | fall | 1 / 1 | 67.5 | 63.2 | 1.07 | -0.36 | -0.43 | 0.82 |
+| xor2_1 | A -> X | rise | 2 / 2 | 407.4 | 300.6 | 1.36 | 35.14 | 47.25 | 0.74 |
+| xor2_1 | A -> X | fall | 2 / 2 | 232.5 | 191.4 | 1.21 | 7.34 | 9.77 | 0.75 |
+| xor2_1 | B -> X | rise | 2 / 2 | 369.0 | 296.8 | 1.24 | 34.60 | 45.17 | 0.77 |
+| xor2_1 | B -> X | fall | 2 / 2 | 217.0 | 173.6 | 1.25 | 7.19 | 9.78 | 0.74 |
+| maj3_1 | A -> X | rise | 2 / 2 | 241.8 | 226.6 | 1.07 | 28.98 | 40.81 | 0.71 |
+| maj3_1 | A -> X | fall | 2 / 2 | 287.3 | 405.0 | 0.71 | 18.44 | 20.57 | 0.90 |
+| maj3_1 | B -> X | rise | 2 / 2 | 242.7 | 225.1 | 1.08 | 29.37 | 41.34 | 0.71 |
+| maj3_1 | B -> X | fall | 2 / 2 | 287.1 | 369.5 | 0.78 | 19.56 | 18.63 | 1.05 |
+| maj3_1 | C -> X | rise | 2 / 2 | 222.0 | 232.6 | 0.95 | 30.64 | 40.28 | 0.76 |
+| maj3_1 | C -> X | fall | 2 / 2 | 251.0 | 416.1 | 0.60 | 14.59 | 20.32 | 0.72 |
+| ha_1 | A -> COUT | rise | 1 / 1 | 507.9 | 217.7 | 2.33 | 33.58 | 49.72 | 0.68 |
+| ha_1 | A -> COUT | fall | 1 / 1 | 572.9 | 220.4 | 2.60 | 43.78 | 60.82 | 0.72 |
+| ha_1 | A -> SUM | rise | 2 / 2 | 428.6 | 333.9 | 1.28 | 44.72 | 50.92 | 0.88 |
+| ha_1 | A -> SUM | fall | 2 / 2 | 306.5 | 325.2 | 0.94 | 27.78 | 32.79 | 0.85 |
+| ha_1 | B -> COUT | rise | 1 / 1 | 505.4 | 216.8 | 2.33 | 34.92 | 50.25 | 0.69 |
+| ha_1 | B -> COUT | fall | 1 / 1 | 604.3 | 204.1 | 2.96 | 44.75 | 60.45 | 0.74 |
+| ha_1 | B -> SUM | rise | 2 / 2 | 424.8 | 328.0 | 1.30 | 43.83 | 50.41 | 0.87 |
+| ha_1 | B -> SUM | fall | 2 / 2 | 291.2 | 309.2 | 0.94 | 27.60 | 32.94 | 0.84 |
+| fa_1 | A -> COUT | rise | 2 / 2 | 291.2 | 268.8 | 1.08 | 41.46 | 50.47 | 0.82 |
+| fa_1 | A -> COUT | fall | 2 / 2 | 395.1 | 466.7 | 0.85 | 64.27 | 69.81 | 0.92 |
+| fa_1 | A -> SUM | rise | 4 / 4 | 557.2 | 627.1 | 0.89 | 45.46 | 53.70 | 0.85 |
+| fa_1 | A -> SUM | fall | 4 / 4 | 464.5 | 536.2 | 0.87 | 34.55 | 36.48 | 0.95 |
+| fa_1 | B -> COUT | rise | 2 / 2 | 292.3 | 273.6 | 1.07 | 42.77 | 50.89 | 0.84 |
+| fa_1 | B -> COUT | fall | 2 / 2 | 399.0 | 473.5 | 0.84 | 63.56 | 70.19 | 0.91 |
+| fa_1 | B -> SUM | rise | 4 / 4 | 560.0 | 632.9 | 0.88 | 45.40 | 53.77 | 0.84 |
+| fa_1 | B -> SUM | fall | 4 / 4 | 445.4 | 519.0 | 0.86 | 34.08 | 36.26 | 0.94 |
+| fa_1 | CIN -> COUT | rise | 2 / 2 | 280.6 | 266.3 | 1.05 | 45.29 | 53.71 | 0.84 |
+| fa_1 | CIN -> COUT | fall | 2 / 2 | 347.9 | 429.5 | 0.81 | 60.77 | 67.40 | 0.90 |
+| fa_1 | CIN -> SUM | rise | 4 / 4 | 512.5 | 587.4 | 0.87 | 45.32 | 53.83 | 0.84 |
+| fa_1 | CIN -> SUM | fall | 4 / 4 | 437.0 | 518.0 | 0.84 | 33.91 | 36.23 | 0.94 |
+
+## Flip-flops at equal data rate, tt
+
+One data bit per 2 ns: the double-edge detffs_1 is clocked at 250 MHz, the single-edge dfxtp_1 and dff_1 at 500 MHz. D changes half a bit after each active edge; random D = 24 fixed bits (14 changes), energy over the last 22 bits; D constant = mean of all-0 and all-1 runs of 8 bits (energy over the last 6). Every bit is checked on Q. Clock and D drivers are the library's inv_1 on their own supplies (their energy includes charging the flop's pins). Leakage: Q written, then CLK and D set to each of the 8 (Q, CLK, D) states and held 40 ns, mean current over the last 1 ns (the run fails unless it agrees with the ns before within 5 % + 1 pW); the number of states in which Q still held its value at the end is listed.
+
+| metric | hd dfxtp_1 | detffs_1 | ratio | dff_1 | ratio |
+|---|---|---|---|---|---|
+| clock frequency (MHz) | 500.00 | 250.00 | - | 500.00 | - |
+| CLK rise -> Q rise, worst (ps) | 374.31 | 288.42 | 0.77 | 289.51 | 0.77 |
+| CLK rise -> Q fall, worst (ps) | 331.12 | 294.18 | 0.89 | 369.75 | 1.12 |
+| CLK fall -> Q rise, worst (ps) | - | 349.33 | - | - | - |
+| CLK fall -> Q fall, worst (ps) | - | 275.11 | - | - | - |
+| CLK -> Q, mean over all transitions (ps) | 352.56 | 297.40 | 0.84 | 329.63 | 0.93 |
+| E flop supply per bit, random D (fJ) | 65.66 | 29.60 | 0.45 | 40.32 | 0.61 |
+| E flop supply per Q transition, random D (fJ) | 111.12 | 50.10 | 0.45 | 68.24 | 0.61 |
+| E flop internal per bit, random D (fJ) | 56.05 | 22.51 | 0.40 | 33.22 | 0.59 |
+| E clock driver per bit, random D (fJ) | 13.28 | 14.32 | 1.08 | 26.35 | 1.98 |
+| E D driver per bit, random D (fJ) | 3.54 | 11.50 | 3.24 | 6.54 | 1.85 |
+| E flop + clock + D drivers per bit, random D (fJ) | 82.48 | 55.42 | 0.67 | 73.21 | 0.89 |
+| E flop supply per bit, D constant (fJ) | 34.93 | 7.69 | 0.22 | 17.83 | 0.51 |
+| E clock driver per bit, D constant (fJ) | 13.28 | 13.95 | 1.05 | 26.31 | 1.98 |
+| leakage, mean of 8 states (pW) | 363.88 | 42.51 | - | 66.37 | - |
+| states with Q held to the end of the hold (of 8) | 8 | 8 | - | 8 | - |
+| area (um^2) | 20.02 | 18.61 | 0.93 | 18.61 | 0.93 |
+
+## Combinational cells, ss (100 C, 1.6 V)
+
+| cell | area um^2 ours / hd / ratio | leakage pW ours / hd / ratio | worst delay ps ours / hd / ratio | mean delay ps ours / hd / ratio | mean E_total fJ ours / hd / ratio | mean E_int fJ ours / hd / ratio | mean pin slew ps ours / hd |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 3.284 / 3.754 / 0.88 | 5.9 / 7.7 / 0.76 | 193.2 / 152.4 / 1.27 | 149.4 / 124.0 / 1.20 | 11.79 / 16.29 / 0.72 | 2.18 / 3.19 / 0.68 | 54.5 / 45.2 |
+| xor2_1 | 7.664 / 8.758 / 0.87 | 20.7 / 25.5 / 0.81 | 600.2 / 422.5 / 1.42 | 395.3 / 321.2 / 1.23 | 16.63 / 22.18 / 0.75 | 7.02 / 9.09 / 0.77 | 100.5 / 70.0 |
+| maj3_1 | 9.853 / 10.010 / 0.98 | 19.1 / 23.4 / 0.82 | 447.1 / 700.0 / 0.64 | 381.0 / 492.3 / 0.77 | 18.62 / 23.86 / 0.78 | 9.01 / 10.77 / 0.84 | 79.2 / 55.2 |
+| ha_1 | 10.948 / 12.512 / 0.88 | 27.7 / 30.6 / 0.91 | 932.6 / 544.8 / 1.71 | 592.6 / 412.3 / 1.44 | 29.01 / 36.31 / 0.80 | 12.99 / 14.48 / 0.90 | 91.5 / 59.5 |
+| fa_1 | 18.612 / 20.019 / 0.93 | 49.2 / 39.1 / 1.26 | 861.0 / 1056.9 / 0.81 | 584.9 / 688.4 / 0.85 | 34.85 / 39.32 / 0.89 | 18.83 / 17.50 / 1.08 | 180.6 / 103.9 |
+
+### Arcs, ss
+
+| cell | arc | out | runs | delay ps ours | delay ps hd | ratio | E_total fJ ours | E_total fJ hd | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A -> Y | rise | 1 / 1 | 193.2 | 152.4 | 1.27 | 23.76 | 32.77 | 0.73 |
+| inv_1 | A -> Y | fall | 1 / 1 | 105.7 | 95.7 | 1.10 | -0.18 | -0.20 | 0.92 |
+| xor2_1 | A -> X | rise | 2 / 2 | 600.2 | 422.5 | 1.42 | 27.54 | 37.24 | 0.74 |
+| xor2_1 | A -> X | fall | 2 / 2 | 366.4 | 290.5 | 1.26 | 6.03 | 7.95 | 0.76 |
+| xor2_1 | B -> X | rise | 2 / 2 | 549.3 | 421.4 | 1.30 | 27.04 | 35.58 | 0.76 |
+| xor2_1 | B -> X | fall | 2 / 2 | 342.0 | 265.2 | 1.29 | 5.91 | 7.97 | 0.74 |
+| maj3_1 | A -> X | rise | 2 / 2 | 366.7 | 358.1 | 1.02 | 22.79 | 32.07 | 0.71 |
+| maj3_1 | A -> X | fall | 2 / 2 | 446.7 | 683.5 | 0.65 | 14.65 | 16.19 | 0.90 |
+| maj3_1 | B -> X | rise | 2 / 2 | 369.5 | 353.0 | 1.05 | 23.12 | 32.45 | 0.71 |
+| maj3_1 | B -> X | fall | 2 / 2 | 447.1 | 624.8 | 0.72 | 15.49 | 14.74 | 1.05 |
+| maj3_1 | C -> X | rise | 2 / 2 | 334.8 | 361.1 | 0.93 | 24.03 | 31.67 | 0.76 |
+| maj3_1 | C -> X | fall | 2 / 2 | 389.8 | 700.0 | 0.56 | 11.64 | 16.04 | 0.73 |
+| ha_1 | A -> COUT | rise | 1 / 1 | 769.4 | 338.8 | 2.27 | 26.54 | 39.16 | 0.68 |
+| ha_1 | A -> COUT | fall | 1 / 1 | 885.0 | 353.6 | 2.50 | 34.08 | 47.65 | 0.72 |
+| ha_1 | A -> SUM | rise | 2 / 2 | 621.6 | 532.5 | 1.17 | 34.75 | 39.87 | 0.87 |
+| ha_1 | A -> SUM | fall | 2 / 2 | 480.6 | 544.8 | 0.88 | 21.97 | 25.82 | 0.85 |
+| ha_1 | B -> COUT | rise | 1 / 1 | 769.3 | 333.4 | 2.31 | 27.54 | 39.51 | 0.70 |
+| ha_1 | B -> COUT | fall | 1 / 1 | 932.6 | 328.7 | 2.84 | 34.84 | 47.27 | 0.74 |
+| ha_1 | B -> SUM | rise | 2 / 2 | 601.2 | 521.1 | 1.15 | 33.99 | 39.42 | 0.86 |
+| ha_1 | B -> SUM | fall | 2 / 2 | 456.3 | 518.6 | 0.88 | 21.82 | 25.94 | 0.84 |
+| fa_1 | A -> COUT | rise | 2 / 2 | 452.3 | 426.3 | 1.06 | 32.89 | 39.78 | 0.83 |
+| fa_1 | A -> COUT | fall | 2 / 2 | 617.9 | 787.4 | 0.78 | 50.46 | 54.51 | 0.93 |
+| fa_1 | A -> SUM | rise | 4 / 4 | 859.3 | 1048.5 | 0.82 | 35.78 | 42.04 | 0.85 |
+| fa_1 | A -> SUM | fall | 4 / 4 | 738.4 | 921.1 | 0.80 | 27.38 | 28.68 | 0.95 |
+| fa_1 | B -> COUT | rise | 2 / 2 | 451.7 | 428.7 | 1.05 | 33.86 | 40.04 | 0.85 |
+| fa_1 | B -> COUT | fall | 2 / 2 | 621.8 | 797.7 | 0.78 | 49.90 | 54.85 | 0.91 |
+| fa_1 | B -> SUM | rise | 4 / 4 | 861.0 | 1056.9 | 0.81 | 35.70 | 42.07 | 0.85 |
+| fa_1 | B -> SUM | fall | 4 / 4 | 709.6 | 894.5 | 0.79 | 27.02 | 28.52 | 0.95 |
+| fa_1 | CIN -> COUT | rise | 2 / 2 | 426.2 | 412.3 | 1.03 | 35.79 | 42.16 | 0.85 |
+| fa_1 | CIN -> COUT | fall | 2 / 2 | 543.6 | 723.9 | 0.75 | 47.70 | 52.65 | 0.91 |
+| fa_1 | CIN -> SUM | rise | 4 / 4 | 785.0 | 980.8 | 0.80 | 35.62 | 42.11 | 0.85 |
+| fa_1 | CIN -> SUM | fall | 4 / 4 | 694.1 | 892.5 | 0.78 | 26.86 | 28.47 | 0.94 |
+
+## Flip-flops at equal data rate, ss
+
+One data bit per 2 ns: the double-edge detffs_1 is clocked at 250 MHz, the single-edge dfxtp_1 and dff_1 at 500 MHz. D changes half a bit after each active edge; random D = 24 fixed bits (14 changes), energy over the last 22 bits; D constant = mean of all-0 and all-1 runs of 8 bits (energy over the last 6). Every bit is checked on Q. Clock and D drivers are the library's inv_1 on their own supplies (their energy includes charging the flop's pins). Leakage: Q written, then CLK and D set to each of the 8 (Q, CLK, D) states and held 40 ns, mean current over the last 1 ns (the run fails unless it agrees with the ns before within 5 % + 1 pW); the number of states in which Q still held its value at the end is listed.
+
+| metric | hd dfxtp_1 | detffs_1 | ratio | dff_1 | ratio |
+|---|---|---|---|---|---|
+| clock frequency (MHz) | 500.00 | 250.00 | - | 500.00 | - |
+| CLK rise -> Q rise, worst (ps) | 589.86 | 454.78 | 0.77 | 457.21 | 0.78 |
+| CLK rise -> Q fall, worst (ps) | 539.33 | 493.33 | 0.91 | 631.07 | 1.17 |
+| CLK fall -> Q rise, worst (ps) | - | 532.50 | - | - | - |
+| CLK fall -> Q fall, worst (ps) | - | 439.91 | - | - | - |
+| CLK -> Q, mean over all transitions (ps) | 564.43 | 471.40 | 0.84 | 544.13 | 0.96 |
+| E flop supply per bit, random D (fJ) | 51.51 | 23.64 | 0.46 | 31.58 | 0.61 |
+| E flop supply per Q transition, random D (fJ) | 87.18 | 40.01 | 0.46 | 53.44 | 0.61 |
+| E flop internal per bit, random D (fJ) | 44.02 | 18.16 | 0.41 | 26.14 | 0.59 |
+| E clock driver per bit, random D (fJ) | 10.81 | 11.30 | 1.05 | 20.79 | 1.92 |
+| E D driver per bit, random D (fJ) | 2.90 | 9.18 | 3.17 | 5.26 | 1.82 |
+| E flop + clock + D drivers per bit, random D (fJ) | 65.22 | 44.12 | 0.68 | 57.64 | 0.88 |
+| E flop supply per bit, D constant (fJ) | 27.61 | 6.16 | 0.22 | 14.09 | 0.51 |
+| E clock driver per bit, D constant (fJ) | 10.81 | 11.03 | 1.02 | 20.75 | 1.92 |
+| leakage, mean of 8 states (pW) | 537.34 | 41.58 | - | 62.04 | - |
+| states with Q held to the end of the hold (of 8) | 8 | 8 | - | 8 | - |
+| area (um^2) | 20.02 | 18.61 | 0.93 | 18.61 | 0.93 |
+
