@@ -26,5 +26,7 @@ Measured from the cell boundaries of our GDS and the kit's LEF SIZE. Row height 
 | sky130_cl7__maj3_1 | 9 | 4.14 | 9.853 | maj3_1 | 10.010 | 0.984 |
 | sky130_cl7__xor2_1 | 7 | 3.22 | 7.664 | xor2_1 | 8.758 | 0.875 |
 | sky130_cl7__xnor2_1 | 7 | 3.22 | 7.664 | xnor2_1 | 8.758 | 0.875 |
-| sky130_cl7__cmp42_1 | 44 | 20.24 | 48.171 | - | - | - |
-| sky130_cl7__detffs_1 | 17 | 7.82 | 18.612 | - | - | - |
+| sky130_cl7__cmp42_1 | 44 | 20.24 | 48.171 | 2 x fa_1 | 40.038 | 1.203 |
+| sky130_cl7__detffs_1 | 17 | 7.82 | 18.612 | dfxtp_1 | 20.019 | 0.930 |
+| sky130_cl7__detffm_1 | 26 | 11.96 | 28.465 | dfxtp_1 | 20.019 | 1.422 |
+| sky130_cl7__dff_1 | 17 | 7.82 | 18.612 | dfxtp_1 | 20.019 | 0.930 |
