@@ -46,7 +46,8 @@ CELLS = {
     "detffs_1": dict(inputs=["D", "CLK"], outputs={"Q": "D"}, kind="flop", edge="both",
                      nodes="g1:1.5,g2:1.5,o1:1.5,o2:1.5,A:1.5"),
     "detffm_1": dict(inputs=["D", "CLK"], outputs={"Q": "D"}, kind="flop", edge="both"),
-    "detffp_1": dict(inputs=["D", "CLK"], outputs={"Q": "D"}, kind="flop", edge="both"),
+    "detffp_1": dict(inputs=["D", "CLK"], outputs={"Q": "D"}, kind="flop", edge="both",
+                     nodes="X:1.5,XB:1.5,P:1.5,PB:1.5"),
     "dff_1":    dict(inputs=["D", "CLK"], outputs={"Q": "D"}, kind="flop", edge="rising"),
 }
 

@@ -308,6 +308,23 @@ module sky130_cl7__detffm_1 (D, CLK, Q, VGND, VNB, VPB, VPWR);
   endspecify
 endmodule
 
+module sky130_cl7__detffp_1 (D, CLK, Q, VGND, VNB, VPB, VPWR);
+  input D;
+  input CLK;
+  output Q;
+  inout VGND, VNB, VPB, VPWR;
+  reg Q;
+  always @(posedge CLK or negedge CLK) Q <= D;
+  specify
+    (posedge CLK => (Q +: D)) = (0.1, 0.1);
+    $setup(D, posedge CLK, 0.05);
+    $hold(posedge CLK, D, 0.05);
+    (negedge CLK => (Q +: D)) = (0.1, 0.1);
+    $setup(D, negedge CLK, 0.05);
+    $hold(negedge CLK, D, 0.05);
+  endspecify
+endmodule
+
 module sky130_cl7__dff_1 (D, CLK, Q, VGND, VNB, VPB, VPWR);
   input D;
   input CLK;

@@ -23,7 +23,7 @@ installed by `make` into `.venv`.
 | row cells | inv_1, inv_2, inv_4, buf_2, buf_4, tiehi_1, tielo_1, tap_1, fill_1, fill_2, fill_4, decap_4 |
 | gates | nand2_1, nor2_1, and2_1 |
 | arithmetic | ha_1, fa_1, fa_2 (mirror), fatg_1 (transmission gate), maj3_1, xor2_1, xnor2_1, cmp42_1 (4:2 compressor) |
-| flip-flops | detffs_1 (semi-static DETFF, SKY130 variant); detffm_1, detffp_1, dff_1 in progress |
+| flip-flops | detffs_1 (semi-static DETFF, SKY130 variant, 16T), detffm_1 (parallel two-latch DETFF with mux, 24T), detffp_1 (single-latch pulsed DETFF, SKY130 variant, 33T), dff_1 (rising-edge master-slave, 20T) |
 
 A cell joins the build when its folder has a `layout.py` (`cells/library.py` `built()`).
 Areas beside sky130_fd_sc_hd: `reports/area.md`; layout method per cell: `reports/layout_method.md`.
@@ -35,6 +35,8 @@ Areas beside sky130_fd_sc_hd: `reports/area.md`; layout method per cell: `report
     make platform     # OpenROAD-flow-scripts platform in build/platform/sky130_cl7
     make block        # the every-cell block through ORFS and its DRC/LVS/STA (needs Liberty for every cell)
     make lclayout     # LibreCell lclayout on the inverters and buffers, for comparison
+    make datasheets   # docs/datasheets/<cell>.md + .png from the committed Liberty and GDS
+    make compare      # reports/vs_hd.md: our cells beside sky130_fd_sc_hd (Magic R+C, same bench)
 
 ## Layout of the repository
 
@@ -49,7 +51,9 @@ Areas beside sky130_fd_sc_hd: `reports/area.md`; layout method per cell: `report
 | `views/` | LEF, Verilog, datasheet writers, LEF-vs-GDS check, pin-access counter, area table; committed LEF and Verilog |
 | `char/` | our Liberty characterizer (ngspice on the R+C netlists) |
 | `platform/`, `flow/` | ORFS platform files, platform assembler, every-cell block and its sign-off |
-| `reports/` | tap spacing, pin access, area, layout method |
+| `reports/` | tap spacing, pin access, area, layout method, comparison with hd (`vs_hd.md`) |
+| `compare/` | bench against sky130_fd_sc_hd (reports/vs_hd.md) |
+| `docs/datasheets/` | one page and layout picture per cell |
 | `tests/` | pytest: bad input, tap spacing, damage tests; inputs we write in `tests/cases/` |
 
 Build output goes to `build/` (ignored): `build/gds/<cell>.gds`, the merged

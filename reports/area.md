@@ -29,4 +29,5 @@ Measured from the cell boundaries of our GDS and the kit's LEF SIZE. Row height 
 | sky130_cl7__cmp42_1 | 44 | 20.24 | 48.171 | 2 x fa_1 | 40.038 | 1.203 |
 | sky130_cl7__detffs_1 | 17 | 7.82 | 18.612 | dfxtp_1 | 20.019 | 0.930 |
 | sky130_cl7__detffm_1 | 26 | 11.96 | 28.465 | dfxtp_1 | 20.019 | 1.422 |
+| sky130_cl7__detffp_1 | 29 | 13.34 | 31.749 | dfxtp_1 | 20.019 | 1.586 |
 | sky130_cl7__dff_1 | 17 | 7.82 | 18.612 | dfxtp_1 | 20.019 | 0.930 |

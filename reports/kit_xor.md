@@ -29,4 +29,5 @@ XOR of diff, poly, li1 and met1 (65/20, 66/20, 67/20, 68/20) against all 771 sky
 | sky130_cl7__cmp42_1 | sky130_fd_sc_hd__fill_8 | 74.287 |
 | sky130_cl7__detffs_1 | sky130_fd_sc_hdll__inv_2 | 26.958 |
 | sky130_cl7__detffm_1 | sky130_fd_sc_hd__fill_8 | 40.619 |
+| sky130_cl7__detffp_1 | sky130_fd_sc_hdll__or4b_1 | 46.300 |
 | sky130_cl7__dff_1 | sky130_fd_sc_hd__fill_8 | 28.554 |

@@ -42,5 +42,6 @@ Why a script and not lclayout for the released cells:
 | detffs_1 | gdstk script | four strips, transmission-gate pairs cross-paired so each poly column carries one clock; lclayout: 1000 iterations, no route (83 s) |
 | detffm_1 | gdstk script | four strips; TG and clocked-inverter devices cross-paired so each gate column carries one net (Euler-path search, 3 breaks); wiring tables from a small negotiated-congestion router; lclayout: 1000 iterations, no route (265 s dijkstra; steiner killed at 300 s) |
 | dff_1 | gdstk script | five diffusion islands, ten shared n/p gate columns; lclayout: 1000 iterations, no route (225 s dijkstra; steiner killed at 300 s) |
+| detffp_1 | gdstk script | single latch, pulse P from NAND(CLK,CLK1B) into an OAI21 (both windows start at the CLK edge), chain devices with L 0.20/0.25 set the window; 29 sites; lclayout: EulerPlacer, 1000 iterations, no route (253 s) |
 
 Per-cell details (circuit, sizing, every lclayout attempt) are in `cells/<cell>/NOTES.md`.
