@@ -22,12 +22,14 @@ def runs():
     config.OUT_DIR = os.path.join("build", "compare_test")   # apart from a real run
     bench.REUSE = False          # every deck really runs
     try:
+        # extract both netlists before any thread runs: collect() reads the
+        # same files, and a netlist being written is not a netlist
+        nls = {}
+        for lib, get in (("ours", extract.ours), ("hd", extract.hd)):
+            p = get("inv_1")
+            nls[lib] = bench.Netlists(lib, "inv_1", p, p)
         with cf.ThreadPoolExecutor(2) as ex:
             coll = ex.submit(run.collect, [CORNER], ["inv_1"], [], 2)
-            nls = {}
-            for lib, get in (("ours", extract.ours), ("hd", extract.hd)):
-                p = get("inv_1")
-                nls[lib] = bench.Netlists(lib, "inv_1", p, p)
             arc = bench.arcs("inv_1")[0]
             inp, st, lo, hi = arc
             wrong = bench.comb_part("inv_1", CORNER, inp, st, hi, lo, tag="_wrong")
