@@ -11,7 +11,7 @@ GDS := $(foreach c,$(CELLS),build/gds/$(LIB)__$(c).gds)
 # run a step and print its wall time: $(call timed,NAME,COMMAND)
 timed = t=$$(date +%s); $(2); rc=$$?; echo "[time] $(1) $$(( $$(date +%s) - t )) s"; exit $$rc
 
-.PHONY: all venv cells views update-views reports signoff test platform block lclayout clean datasheets compare
+.PHONY: all venv cells views update-views reports signoff test platform block lclayout clean datasheets compare study study-quick
 all: cells views reports
 
 venv: .venv/.done
@@ -70,6 +70,13 @@ datasheets: cells
 ## compare: sky130_cl7 against sky130_fd_sc_hd, reports/vs_hd.md (one ngspice per cell and corner)
 compare: cells
 	@$(call timed,compare,$(PY) -m compare.run -j 3)
+
+## study: the DETFF study (issue #5) - build/study/ (results, PNGs) and reports/detff_study.md
+study: cells
+	@$(call timed,study,$(PY) -m study.run --jobs $(NPROC) --reuse detffs_1 detffm_1 detffp_1 dff_1 dfxtp_1)
+## study-quick: its reduced CI version (tests/test_study.py runs it under make test)
+study-quick: cells
+	@$(call timed,study-quick,$(PY) -m study.run --quick --jobs 2 --loads 20 detffs_1 dfxtp_1 && $(PY) -m study.check build/study/results_quick.json)
 
 ## platform: the OpenROAD-flow-scripts platform in build/platform/sky130_cl7
 platform: cells views

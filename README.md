@@ -35,6 +35,7 @@ Areas beside sky130_fd_sc_hd: `reports/area.md`; layout method per cell: `report
     make platform     # OpenROAD-flow-scripts platform in build/platform/sky130_cl7
     make block        # the every-cell block through ORFS and its DRC/LVS/STA (needs Liberty for every cell)
     make lclayout     # LibreCell lclayout on the inverters and buffers, for comparison
+    make study        # the DETFF study (issue #5): reports/detff_study.md, plots in build/study/
     make datasheets   # docs/datasheets/<cell>.md + .png from the committed Liberty and GDS
     make compare      # reports/vs_hd.md: our cells beside sky130_fd_sc_hd (Magic R+C, same bench)
 
@@ -52,6 +53,7 @@ Areas beside sky130_fd_sc_hd: `reports/area.md`; layout method per cell: `report
 | `char/` | our Liberty characterizer (ngspice on the R+C netlists) |
 | `platform/`, `flow/` | ORFS platform files, platform assembler, every-cell block and its sign-off |
 | `reports/` | tap spacing, pin access, area, layout method, comparison with hd (`vs_hd.md`) |
+| `study/` | DETFF study benches (power, timing, max rate, retention) and report |
 | `compare/` | bench against sky130_fd_sc_hd (reports/vs_hd.md) |
 | `docs/datasheets/` | one page and layout picture per cell |
 | `tests/` | pytest: bad input, tap spacing, damage tests; inputs we write in `tests/cases/` |
