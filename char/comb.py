@@ -1,9 +1,14 @@
 """Combinational cells: NLDM arcs, input pin capacitance, leakage.
 
-One ngspice deck per input pin computes every table point of every arc
-from that pin (a `.control` sequence of `alter` + `tran` + `meas`; the side
-inputs are PWL sources held at a state of logic.cover, each state measuring
-every output it sensitizes, all outputs loaded alike).  Per point the input
+Side-input states (select_states): every state of the other inputs that
+switches an output (logic.sensitizing) is simulated at the SCREEN points of
+the grid (config); a greedy cover of (output, table, screen point) items,
+each within STATE_MARGIN of the worst of all states there, is then
+simulated on the whole grid, and each table is the worst of those states
+point by point.  One ngspice deck per input pin and stage (a `.control`
+sequence of `alter` + `tran` + `meas`; the side inputs are PWL sources, one
+run per state measuring every output it sensitizes, all outputs loaded
+alike).  Per point the input
 (linear ramp, 20-80% time = slew) rises at T0 and falls after the output
 settled; the window of each input edge gives
   cell delay  : input 50% -> output 50%
@@ -29,13 +34,16 @@ KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
         "rise_power", "fall_power", "cap_rise", "cap_fall")
 
 
-def _points(short, corner, states, slews, loads, stretch=1):
-    """[(key, state index, a, b, load, ramp, t1, t2)] of a deck."""
+def _points(short, corner, states, slews, loads, stretch=1, pairs=None):
+    """[(key, state index, a, b, load, ramp, t1, t2)] of a deck: every
+    (slew index a, load index b), or only those of `pairs`."""
     drv = config.drive(short)
     pts = []
     for j in range(len(states)):
         for a, s in enumerate(slews):
             for b, cl in enumerate(loads):
+                if pairs is not None and (a, b) not in pairs:
+                    continue
                 tr = s / config.RAMP
                 st = config.settle_time(cl, drv, corner, stretch)
                 t1 = T0 + tr + st
@@ -43,7 +51,7 @@ def _points(short, corner, states, slews, loads, stretch=1):
     return pts
 
 
-def _deck(short, corner, inp, states, slews, loads, title, stretch=1):
+def _deck(short, corner, inp, states, slews, loads, title, stretch=1, pairs=None):
     """Deck lines and the names it echoes."""
     c = library.get(short)
     vdd = config.CORNERS[corner]["vdd"]
@@ -60,7 +68,8 @@ def _deck(short, corner, inp, states, slews, loads, title, stretch=1):
     lo, hi, mid = config.SLEW_LO * vdd, config.SLEW_HI * vdd, config.DELAY_TH * vdd
     names = []
     last = None
-    for key, j, a, b, cl, tr, t1, t2 in _points(short, corner, states, slews, loads, stretch):
+    for key, j, a, b, cl, tr, t1, t2 in _points(short, corner, states, slews, loads, stretch,
+                                                pairs):
         state, sens = states[j]
         if j != last:
             for k_, v in state.items():
@@ -100,16 +109,17 @@ def _deck(short, corner, inp, states, slews, loads, title, stretch=1):
     return lines, names
 
 
-def sim_input(short, corner, inp, states, slews, loads, tag="grid"):
-    """Simulate every state of `states` (logic.cover) at every (slew,
-    load), all outputs loaded alike; return per state {output: {key: 2-D
-    list [slew][load]}} for the outputs it sensitizes, in s / F / J.  The
-    internal energy of an input edge (supply energy minus C_load * VDD^2 per
-    rising output) is shared equally by the outputs that switch."""
+def sim_input(short, corner, inp, states, slews, loads, tag="grid", pairs=None):
+    """Simulate every state of `states` ([(state, sens)]) at every (slew,
+    load), or at the index pairs `pairs` only, all outputs loaded alike;
+    return per state {output: {key: 2-D list [slew][load]}} for the outputs
+    it sensitizes, in s / F / J (None where not simulated).  The internal
+    energy of an input edge (supply energy minus C_load * VDD^2 per rising
+    output) is shared equally by the outputs that switch."""
     stretch = 1
     for attempt in range(config.SETTLE_TRIES):
         try:
-            return _sim_input(short, corner, inp, states, slews, loads, tag, stretch)
+            return _sim_input(short, corner, inp, states, slews, loads, tag, stretch, pairs)
         except _NotSettled as e:
             if attempt == config.SETTLE_TRIES - 1:
                 raise CharError(f"{e} (windows stretched x{stretch})")
@@ -120,16 +130,17 @@ class _NotSettled(CharError):
     pass
 
 
-def _sim_input(short, corner, inp, states, slews, loads, tag, stretch):
+def _sim_input(short, corner, inp, states, slews, loads, tag, stretch, pairs):
     vdd = config.CORNERS[corner]["vdd"]
     path = f"{spice.deck_dir(short, corner)}/input_{inp}_{tag}.sp"
-    lines, names = _deck(short, corner, inp, states, slews, loads, tag, stretch)
+    lines, names = _deck(short, corner, inp, states, slews, loads, tag, stretch, pairs)
     got = spice.run(path, lines)
-    _settled(short, corner, inp, states, slews, loads, stretch, got, path)
+    _settled(short, corner, inp, states, slews, loads, stretch, got, path, pairs)
     spice.need(got, names, path)
     results = [{o: {k: [[None] * len(loads) for _ in slews] for k in KEYS} for o in sens}
                for _, sens in states]
-    for key, j, a, b, cl, tr, t1, t2 in _points(short, corner, states, slews, loads, stretch):
+    for key, j, a, b, cl, tr, t1, t2 in _points(short, corner, states, slews, loads, stretch,
+                                                pairs):
         sens = states[j][1]
         for w in (0, 1):
             k = f"{w}_{key}"
@@ -149,12 +160,13 @@ def _sim_input(short, corner, inp, states, slews, loads, tag, stretch):
     return results
 
 
-def _settled(short, corner, inp, states, slews, loads, stretch, got, path):
+def _settled(short, corner, inp, states, slews, loads, stretch, got, path, pairs):
     """Every measured output within SETTLE_TOL of its rail at the end of
     each window (checked before the other values: a transition cut short
     also fails their measurement)."""
     vdd = config.CORNERS[corner]["vdd"]
-    for key, j, a, b, cl, tr, t1, t2 in _points(short, corner, states, slews, loads, stretch):
+    for key, j, a, b, cl, tr, t1, t2 in _points(short, corner, states, slews, loads, stretch,
+                                                pairs):
         state, sens = states[j]
         for w in (0, 1):
             for o, sense in sens.items():
@@ -177,10 +189,54 @@ def merge(results):
 
 
 def input_states(short):
-    """{input: logic.cover states} of a logic cell."""
+    """{input: logic.sensitizing states} of a logic cell."""
     from char import logic
     c = library.get(short)
-    return {i: logic.cover(c["inputs"], c["outputs"], i) for i in c["inputs"]}
+    return {i: logic.sensitizing(c["inputs"], c["outputs"], i) for i in c["inputs"]}
+
+
+def select_states(states, screen, margin=None):
+    """Indices into `states` of a greedy cover: every item (output, table
+    key, screen point) is covered by a state whose value there is within
+    `margin` (config.STATE_MARGIN) of the largest of all states; the state
+    covering most uncovered items first (ties in binary order).  `screen`:
+    sim_input results of `states` at the screen points."""
+    margin = config.STATE_MARGIN if margin is None else margin
+    items, covers = set(), [set() for _ in states]
+    for o in {o for r in screen for o in r}:
+        for k in KEYS:
+            for a, row in enumerate(next(r[o][k] for r in screen if o in r)):
+                for b, _ in enumerate(row):
+                    vals = [(r[o][k][a][b], j) for j, r in enumerate(screen)
+                            if o in r and r[o][k][a][b] is not None]
+                    if not vals:
+                        continue
+                    top = max(v for v, _ in vals)
+                    items.add((o, k, a, b))
+                    for v, j in vals:
+                        if v >= top - margin * abs(top):
+                            covers[j].add((o, k, a, b))
+    chosen = []
+    while items:
+        j = max(range(len(states)), key=lambda j: (len(covers[j] & items), -j))
+        chosen.append(j)
+        items -= covers[j]
+    return sorted(chosen)
+
+
+def characterize_input(short, corner, inp):
+    """(states simulated on the whole grid, their sim_input results, number
+    of sensitizing states) of one input: a single sensitizing state is
+    simulated directly, several are screened first (select_states)."""
+    states = input_states(short)[inp]
+    slews, loads = config.slews_s(), config.loads_f(short)
+    if len(states) > 1:
+        screen = sim_input(short, corner, inp, states, slews, loads, tag="screen",
+                           pairs=set(config.SCREEN))
+        chosen = [states[j] for j in select_states(states, screen)]
+    else:
+        chosen = states
+    return chosen, sim_input(short, corner, inp, chosen, slews, loads), len(states)
 
 
 def arc_tables(short, inp, states, sims):

@@ -18,6 +18,15 @@ CORNERS = {k: dict(v, process=1.0) for k, v in corners.CORNERS.items()}
 # input transition (20%-80% of VDD, ns) and output load (fF, times the drive)
 SLEWS_NS = [0.01, 0.03, 0.08, 0.18, 0.4, 0.8, 1.5]
 LOADS_FF = [0.5, 1.2, 3.0, 6.0, 12.0, 25.0, 50.0]
+# side-input states of combinational arcs (comb.select_states): every
+# sensitizing state is simulated at the SCREEN points (slew index, load
+# index: the four corners of the grid, where the difference between two
+# states, close to linear in transition and load, is largest, and the
+# pin-capacitance point); a cover of the states within STATE_MARGIN of the
+# worst there is simulated on the whole grid
+_S, _L = len(SLEWS_NS) - 1, len(LOADS_FF) - 1
+SCREEN = [(0, 0), (0, _L), (_S, 0), (_S, _L), (len(SLEWS_NS) // 2, 0)]
+STATE_MARGIN = 0.02
 # constraint tables (setup/hold): clock transition x data transition (ns)
 CONSTR_SLEWS_NS = [0.03, 1.5]
 # fixed data-pin transition for clock-to-Q runs, pulse-width and pin-cap runs
@@ -113,6 +122,10 @@ LTE_TRTOL = 0.2
 LTE_RELTOL = 2e-3
 LTE_TMAX = 200e-12
 RAMP_N = 4
+# flop pin capacitance (flop.pin_caps): the charge a 0.2-0.3 ns D ramp draws
+# was misjudged under the 200 ps maximum step (detffp_1 D fall at ss: +14%
+# against the fine reference); 20 ps agrees with it
+FLOP_CAP_TMAX = 20e-12
 CHECK_CHGTOL = 1e-16
 CHECK_TRTOL = 1.0
 CHECK_RELTOL = 3e-3

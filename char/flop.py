@@ -72,8 +72,8 @@ def _slot(clk_slew, load, short, corner):
                                      base=config.FLOP_SETTLE))
 
 
-def _pwl(points):
-    return " ".join(f"{fmt(t)} {fmt(v)}" for t, v in points)
+def _pwl(points, digits=6):
+    return " ".join(f"{t:.{digits}g} {fmt(v)}" for t, v in points)
 
 
 def _clock_pwl(types, times, tr, vdd):
@@ -137,7 +137,7 @@ def _q_walk(c):
     return out
 
 
-def _c2q_deck(short, corner, slews, loads, title):
+def _c2q_deck(short, corner, slews, loads, title, lte_tmax=None):
     """Deck lines and the names it echoes."""
     c = library.get(short)
     vdd = config.CORNERS[corner]["vdd"]
@@ -155,7 +155,7 @@ def _c2q_deck(short, corner, slews, loads, title):
                   f"alter @vd[pwl] = [ {_pwl(_d_pwl(dch, dtr, vdd, sched[0][1]))} ]",
                   f"alter cl {fmt(cl)}"]
         ramps = [(t, tr) for t in times] + [(t - dtr / 2, dtr) for t, v in dch]
-        lines += spice.step_tran(times[-1] + H / 2, ramps, config.tmax(tr, cl, drv))
+        lines += spice.step_tran(times[-1] + H / 2, ramps, config.tmax(tr, cl, drv), lte_tmax)
         for k, ty, q0, q1 in _q_walk(c):
             t = times[k]
             cdir = "rise" if ty == "R" else "fall"
@@ -185,16 +185,27 @@ def _c2q_deck(short, corner, slews, loads, title):
     return lines, names
 
 
-def clk_to_q(short, corner, slews, loads, tag="grid"):
+def pin_caps(short, corner):
+    """{pin: {rise|fall: F}}: clk_to_q at the middle clock transition and
+    the first load, with the maximum step FLOP_CAP_TMAX (charge integrals
+    over short D ramps need it)."""
+    slews = [x * 1e-9 for x in config.clk_slews_ns(short)]
+    mid = [slews[len(slews) // 2]]
+    return clk_to_q(short, corner, mid, config.loads_f(short)[:1], tag="caps",
+                    lte_tmax=config.FLOP_CAP_TMAX)[2]
+
+
+def clk_to_q(short, corner, slews, loads, tag="grid", lte_tmax=None):
     """{edge: {cell_rise.., rise_power..: 2-D lists}}, clock-pin energy
-    {rise_power|fall_power: [per slew]}, pin caps {pin: {rise|fall: F}}."""
+    {rise_power|fall_power: [per slew]}, pin caps {pin: {rise|fall: F}}
+    (at the middle slew and the first load, when the grid has them)."""
     c = library.get(short)
     vdd = config.CORNERS[corner]["vdd"]
     sched = _schedule(c)
     pts = _c2q_points(short, corner, slews, loads)
     walk = _q_walk(c)
     path = f"{spice.deck_dir(short, corner)}/clk_to_q_{tag}.sp"
-    lines, names = _c2q_deck(short, corner, slews, loads, tag)
+    lines, names = _c2q_deck(short, corner, slews, loads, tag, lte_tmax)
     got = spice.run(path, lines)
     spice.need(got, names, path)
     res, clkp, caps = {}, {}, {"CLK": {}, "D": {}}
@@ -225,7 +236,11 @@ def clk_to_q(short, corner, slews, loads, tag="grid"):
             elif q0 is not None and b == 0:
                 clkp.setdefault("rise_power" if ty == "R" else "fall_power", {})[a] = e
             if a == ns // 2 and b == 0:
-                caps["CLK"].setdefault("rise" if ty == "R" else "fall", abs(got[f"qc_{kk}"]) / vdd)
+                # CLK: the largest charge over the clock edges of that
+                # direction (the first edge, from the operating point, left out)
+                if q0 is not None:
+                    cd = "rise" if ty == "R" else "fall"
+                    caps["CLK"][cd] = max(caps["CLK"].get(cd, 0.0), abs(got[f"qc_{kk}"]) / vdd)
                 if dmoved.get(k) is not None:
                     caps["D"].setdefault(dmoved[k], abs(got[f"qd_{kk}"]) / vdd)
     for edge, t in res.items():
@@ -517,29 +532,33 @@ def _leak_states():
 
 
 def _leak_body(c, corner, nck, nd):
-    """Leakage: one transient walking CLK and D through 6 phases of
-    LEAK_PHASE each (D, CLK toggled in turn so both stored values occur);
-    the power drawn from VPWR, CLK and D is averaged over the last
-    LEAK_WINDOW of each phase (a DC operating point of a latch may sit at
-    its metastable point, and floating nodes settle for hundreds of ns
-    after an edge).  Echo CHAR leak_<n>."""
+    """Leakage: one transient walking CLK and D twice through the 6 phases
+    of LEAK_EVENTS, LEAK_PHASE each (D, CLK toggled in turn so both stored
+    values occur); the power drawn from VPWR, CLK and D is averaged over
+    the last LEAK_WINDOW of each phase of the second walk (a DC operating
+    point of a latch may sit at its metastable point, floating nodes settle
+    for hundreds of ns after an edge, and nodes stacked between off devices
+    still move tens of microseconds after the operating point: the first
+    walk only brings them to the walk's periodic state).  Echo CHAR
+    leak_<n>."""
     vdd = config.CORNERS[corner]["vdd"]
     e = 50e-12
-    events = LEAK_EVENTS
+    events = LEAK_EVENTS * 2
     pts = {"clk": [(0.0, 0.0)], "d": [(0.0, 0.0)]}
     lvl = {"clk": 0.0, "d": 0.0}
     for n, (pin, v) in enumerate(events):
         t = (n + 0.2) * LEAK_PHASE
         pts[pin] += [(t, lvl[pin]), (t + e, v * vdd)]
         lvl[pin] = v * vdd
-    out = [f"alter @vclk[pwl] = [ {_pwl(pts['clk'])} ]",
-           f"alter @vd[pwl] = [ {_pwl(pts['d'])} ]",
+    # times to 10 digits: 50 ps edges ~100 us into the run
+    out = [f"alter @vclk[pwl] = [ {_pwl(pts['clk'], 10)} ]",
+           f"alter @vd[pwl] = [ {_pwl(pts['d'], 10)} ]",
            f"tran 10p {fmt(len(events) * LEAK_PHASE + 0.2 * LEAK_PHASE)} 0 {fmt(LEAK_TMAX)}"]
     # power drawn from every source: an input held high feeds floating
     # nodes too (their rise shows as current *into* VPWR through its junctions)
     out.append(f"let pw = {fmt(vdd)} * i(vdd) + v({nck}) * i(vclk) + v({nd}) * i(vd)")
-    for n in range(len(events)):
-        t1 = (n + 1.2) * LEAK_PHASE
-        out += [f"meas tran il{n} avg pw from={fmt(t1 - LEAK_WINDOW)} to={fmt(t1 - 1e-12)}",
+    for n in range(len(LEAK_EVENTS)):
+        t1 = (n + len(LEAK_EVENTS) + 1.2) * LEAK_PHASE
+        out += [f"meas tran il{n} avg pw from={t1 - LEAK_WINDOW:.10g} to={t1 - 1e-9:.10g}",
                 f"echo CHAR leak_{n} $&il{n}"]
     return out + ["destroy all"]

@@ -22,29 +22,33 @@ HEADER = """/*
  *   trtol {trtol:g}, reltol {reltol:g}, maximum step {tmax:g} ps, breakpoints every
  *   1/{rampn} of each input ramp (timing checks: chgtol {cchgtol:g} C, trtol
  *   {ctrtol:g}, reltol {creltol:g}).
- * Combinational arcs: per input, the side-input states of a greedy cover
- *   of every (output, sense) the function allows (the state sensitizing
- *   most uncovered pairs first, ties in binary order); one run per state
- *   measures every output it sensitizes, all outputs carrying the table
- *   load; an arc takes the worse of its states point by point (non_unate:
- *   of both senses).
+ * Combinational arcs: per input, every side-input state that switches an
+ *   output is simulated at the (slew, load) index points {screen}; a greedy
+ *   cover of the (output, table, point) items, each by a state within
+ *   {margin:g}% of the worst of all states there, is simulated on the whole
+ *   grid (one run per state measures every output it sensitizes, all
+ *   outputs carrying the table load); an arc takes the worst of those
+ *   states point by point (non_unate: of both senses).
  * internal_power: -VDD * integral of the supply current over the edge's
  *   window, minus C_load * VDD^2 per rising output, shared equally by the
  *   outputs that switch (pJ per transition).
  * Pin capacitance: input charge over an edge / VDD (slew {cslew} ns, load
- *   index 0); capacitance = mean of rise and fall, worst over the arcs.
+ *   index 0); capacitance = mean of rise and fall, worst over the states
+ *   (flops: D over its transitions, CLK the largest over the clock edges of
+ *   that direction, in a clock-to-Q run with a {captmax:g} ps maximum step).
  * leakage_power: VDD * I(VDD) at the DC operating point per input state.
  * Flops: clock-to-Q tables like the arcs above (index_1 = CLK transition);
  *   setup/hold: bisection ({bisect} halvings) on the D-to-CLK time (50%
- *   points) until clock-to-Q exceeds 1.1 x its value with the change far
- *   away, tables {constr} ns (clock transition x data transition);
- *   a hold that would make setup + hold (either D direction, same edge)
- *   less than one bisection step is raised to that step (conservative);
+ *   points) until clock-to-Q (Q load index 0) exceeds 1.1 x its value with
+ *   the change far away, tables {constr} ns (clock transition x data
+ *   transition); a hold that would make setup + hold (either D direction,
+ *   same edge) less than one bisection step is raised to that step
+ *   (conservative: such an entry is that bound, not a measured hold);
  *   min_pulse_width by the same criterion at a {mpw} ns clock transition;
  *   flop leakage: power drawn from VPWR, CLK and D, averaged over the
  *   last {lwin:g} us of a {lphase:g} us hold in each (CLK, D) state after a
- *   capture (transient; states met twice, with Q low and high, are
- *   averaged).  Leakage runs: reltol {lreltol:g}, abstol {labstol:g} A,
+ *   capture (transient, the second of two walks through the states; states
+ *   met twice, with Q low and high, are averaged).  Leakage runs: reltol {lreltol:g}, abstol {labstol:g} A,
  *   gmin {lgmin:g} S; values in nW to 5 decimals (10 fW).
  * A flop whose CLK pin has a max_transition below {maxs:g} ns (a pulsed
  *   latch) has its clock-to-Q and constraint tables on its own index_1
@@ -287,7 +291,9 @@ def write(path, corner, results, failed=()):
                          bisect=config.BISECT_STEPS, lreltol=config.LEAK_RELTOL,
                          labstol=config.LEAK_ABSTOL, lgmin=config.LEAK_GMIN,
                          lwin=flop.LEAK_WINDOW * 1e6, lphase=flop.LEAK_PHASE * 1e6,
-                         maxs=config.SLEWS_NS[-1])
+                         maxs=config.SLEWS_NS[-1], captmax=config.FLOP_CAP_TMAX * 1e12,
+                         screen=", ".join(f"({a},{b})" for a, b in config.SCREEN),
+                         margin=config.STATE_MARGIN * 100)
     if failed:
         head = head.replace(" */\n", f" * NOT CHARACTERIZED (characterization failed): "
                                      f"{', '.join(failed)}.\n */\n", 1)

@@ -82,14 +82,12 @@ def when(state):
     return " & ".join(k if v else f"!{k}" for k, v in state.items())
 
 
-def cover(inputs, outputs, inp):
-    """States of the other inputs under which a transition of `inp` is
-    simulated: greedily, the state sensitizing the most not yet covered
-    (output, sense) pairs (ties: binary order), until every pair that any
-    state sensitizes is covered.  [(state, {output: sense})]; one run per
-    state measures every output it sensitizes."""
+def sensitizing(inputs, outputs, inp):
+    """Every state of the other inputs under which a transition of `inp`
+    switches at least one output, in binary order: [(state, {output:
+    sense})]; one run per state measures every output it sensitizes."""
     others = [x for x in inputs if x != inp]
-    cand = []
+    out = []
     for vals in itertools.product((0, 1), repeat=len(others)):
         st = dict(zip(others, vals))
         sens = {}
@@ -98,11 +96,6 @@ def cover(inputs, outputs, inp):
             f1 = evaluate(expr, dict(st, **{inp: 1}))
             if f0 != f1:
                 sens[o] = +1 if f1 > f0 else -1
-        cand.append((st, sens))
-    need = {p for _, sens in cand for p in sens.items()}
-    chosen = []
-    while need:
-        st, sens = max(cand, key=lambda c: len(set(c[1].items()) & need))
-        chosen.append((st, sens))
-        need -= set(sens.items())
-    return chosen
+        if sens:
+            out.append((st, sens))
+    return out

@@ -51,15 +51,15 @@ def plan(short, corner):
     spice.netlist(short)          # fail early when missing
     jobs = []
     if kind == "logic":
-        for inp, states in comb.input_states(short).items():
-            jobs.append((("input", inp), comb.sim_input,
-                         (short, corner, inp, states, config.slews_s(), config.loads_f(short))))
+        for inp in c["inputs"]:
+            jobs.append((("input", inp), comb.characterize_input, (short, corner, inp)))
         jobs.append((("leak",), comb.leakage, (short, corner)))
     elif kind == "flop":
         jobs.append((("c2q",), flop.clk_to_q,
                      (short, corner, [x * 1e-9 for x in config.clk_slews_ns(short)],
                       config.loads_f(short))))
         jobs.append((("checks",), flop.checks, (short, corner)))
+        jobs.append((("caps",), flop.pin_caps, (short, corner)))
         jobs.append((("leak",), flop.leakage, (short, corner)))
     elif kind in ("tiehi", "tielo", "decap", "fill", "tap"):
         jobs.append((("leak",), comb.leakage, (short, corner)))
@@ -73,7 +73,8 @@ def assemble(short, corner, got):
     c = library.get(short)
     r = {"cell": c, "area": area(short), "caps": {}, "arcs": []}
     if c["kind"] == "flop":
-        res, clk_power, caps = got[("c2q",)]
+        res, clk_power, _ = got[("c2q",)]
+        caps = got[("caps",)]
         cons, mpw = got[("checks",)]
         leak = got[("leak",)]
         r.update(c2q=res, clk_power=clk_power, caps=caps, constraints=cons, mpw=mpw,
@@ -84,8 +85,9 @@ def assemble(short, corner, got):
         return r
     from char import logic
     tabs = {}
-    for inp, states in comb.input_states(short).items():
-        tabs.update(comb.arc_tables(short, inp, states, got[("input", inp)]))
+    for inp in c["inputs"]:
+        states, sims, _ = got[("input", inp)]
+        tabs.update(comb.arc_tables(short, inp, states, sims))
     mid = len(config.SLEWS_NS) // 2
     for inp, out, unate, _ in logic.arcs(c["inputs"], c["outputs"]):
         t = tabs[(inp, out, unate)]
@@ -105,7 +107,7 @@ def weight(short, key, args):
     except CharError:
         return 0
     if key[0] == "input":
-        return n * 2 * len(args[3]) * len(c["outputs"]) ** 0.5
+        return n * 2 * len(comb.input_states(short)[key[1]]) * len(c["outputs"]) ** 0.5
     if key[0] == "c2q":
         return n * 7
     if key[0] == "checks":
@@ -147,8 +149,11 @@ def characterize_corners(cells, corners, jobs=None, log=_say):
             corner, s, k = futs[fu]
             step = " ".join(k)
             try:
-                got.setdefault((corner, s), {})[k], secs = fu.result()
-                log(f"[char] {corner} {s} {step}: {secs:.1f} s CPU")
+                res, secs = fu.result()
+                got.setdefault((corner, s), {})[k] = res
+                # an input job: (states on the grid, results, sensitizing states)
+                note = f", {len(res[0])} of {res[2]} states" if k[0] == "input" else ""
+                log(f"[char] {corner} {s} {step}: {secs:.1f} s CPU{note}")
             except CharError as e:
                 failures[corner].setdefault(s, str(e))
                 log(f"[char] {corner} {s} {step}: FAIL")

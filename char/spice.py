@@ -107,13 +107,13 @@ def step_options(check=False):
     return [f".option chgtol={fmt(ch)} trtol={fmt(tr)} reltol={fmt(rt)}"]
 
 
-def step_tran(tstop, ramps, fine_tmax):
+def step_tran(tstop, ramps, fine_tmax, lte_tmax=None):
     """Grid and `tran` lines of one run: the LTE rule (breakpoints on the
-    ramps, maximum step LTE_TMAX) or, for the fine reference, a fixed
-    maximum step fine_tmax / FINE_DIV everywhere."""
+    ramps, maximum step LTE_TMAX or lte_tmax) or, for the fine reference, a
+    fixed maximum step fine_tmax / FINE_DIV everywhere."""
     if config.STEP == "fine":
         return [grid_alter([]), tran(tstop, fine_tmax / config.FINE_DIV)]
-    return [grid_alter(ramps), tran(tstop, config.LTE_TMAX)]
+    return [grid_alter(ramps), tran(tstop, lte_tmax or config.LTE_TMAX)]
 
 
 def tran(tstop, tmax):

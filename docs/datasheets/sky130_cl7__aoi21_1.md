@@ -34,13 +34,13 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 |---|---|---|---|---|---|---|---|---|
 | tt | A1 -> Y | combinational | 0.080 | 3.00 | 0.1846 | 0.0739 | 7.96 | -0.14 |
 | tt | A2 -> Y | combinational | 0.080 | 3.00 | 0.2225 | 0.0758 | 10.09 | -0.06 |
-| tt | B1 -> Y | combinational | 0.080 | 3.00 | 0.1790 | 0.0662 | 10.72 | 1.63 |
+| tt | B1 -> Y | combinational | 0.080 | 3.00 | 0.2490 | 0.0662 | 12.08 | 1.63 |
 | ss | A1 -> Y | combinational | 0.080 | 3.00 | 0.2677 | 0.1069 | 6.51 | 0.04 |
 | ss | A2 -> Y | combinational | 0.080 | 3.00 | 0.3192 | 0.1136 | 8.17 | 0.09 |
-| ss | B1 -> Y | combinational | 0.080 | 3.00 | 0.2562 | 0.0884 | 8.56 | 1.55 |
+| ss | B1 -> Y | combinational | 0.080 | 3.00 | 0.3602 | 0.0884 | 9.70 | 1.55 |
 | ff | A1 -> Y | combinational | 0.080 | 3.00 | 0.1390 | 0.0544 | 9.07 | -0.34 |
 | ff | A2 -> Y | combinational | 0.080 | 3.00 | 0.1679 | 0.0552 | 11.57 | -0.25 |
-| ff | B1 -> Y | combinational | 0.080 | 3.00 | 0.1364 | 0.0501 | 12.51 | 1.59 |
+| ff | B1 -> Y | combinational | 0.080 | 3.00 | 0.1862 | 0.0501 | 14.01 | 1.59 |
 
 | corner | leakage pW (mean over states) |
 |---|---|

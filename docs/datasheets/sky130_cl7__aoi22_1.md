@@ -33,18 +33,18 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 
 | corner | arc | type | slew ns | load fF | rise ns | fall ns | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A1 -> Y | combinational | 0.080 | 3.00 | 0.2129 | 0.0906 | 13.07 | 2.51 |
-| tt | A2 -> Y | combinational | 0.080 | 3.00 | 0.1846 | 0.0881 | 10.78 | 2.50 |
-| tt | B1 -> Y | combinational | 0.080 | 3.00 | 0.1478 | 0.0719 | 7.38 | 0.01 |
-| tt | B2 -> Y | combinational | 0.080 | 3.00 | 0.1763 | 0.0750 | 9.83 | -0.02 |
-| ss | A1 -> Y | combinational | 0.080 | 3.00 | 0.3053 | 0.1389 | 10.43 | 2.32 |
-| ss | A2 -> Y | combinational | 0.080 | 3.00 | 0.2658 | 0.1311 | 8.64 | 2.31 |
-| ss | B1 -> Y | combinational | 0.080 | 3.00 | 0.2087 | 0.1039 | 6.04 | 0.18 |
-| ss | B2 -> Y | combinational | 0.080 | 3.00 | 0.2476 | 0.1129 | 7.97 | 0.14 |
-| ff | A1 -> Y | combinational | 0.080 | 3.00 | 0.1613 | 0.0659 | 15.25 | 2.55 |
-| ff | A2 -> Y | combinational | 0.080 | 3.00 | 0.1401 | 0.0651 | 12.57 | 2.54 |
-| ff | B1 -> Y | combinational | 0.080 | 3.00 | 0.1141 | 0.0527 | 8.40 | -0.20 |
-| ff | B2 -> Y | combinational | 0.080 | 3.00 | 0.1355 | 0.0544 | 11.23 | -0.25 |
+| tt | A1 -> Y | combinational | 0.080 | 3.00 | 0.2900 | 0.0906 | 14.56 | 2.51 |
+| tt | A2 -> Y | combinational | 0.080 | 3.00 | 0.2585 | 0.0881 | 12.32 | 2.50 |
+| tt | B1 -> Y | combinational | 0.080 | 3.00 | 0.2218 | 0.0726 | 9.88 | 0.09 |
+| tt | B2 -> Y | combinational | 0.080 | 3.00 | 0.2535 | 0.0756 | 12.28 | 0.03 |
+| ss | A1 -> Y | combinational | 0.080 | 3.00 | 0.4210 | 0.1389 | 11.68 | 2.32 |
+| ss | A2 -> Y | combinational | 0.080 | 3.00 | 0.3755 | 0.1311 | 9.92 | 2.31 |
+| ss | B1 -> Y | combinational | 0.080 | 3.00 | 0.3195 | 0.1048 | 8.05 | 0.23 |
+| ss | B2 -> Y | combinational | 0.080 | 3.00 | 0.3655 | 0.1136 | 9.93 | 0.18 |
+| ff | A1 -> Y | combinational | 0.080 | 3.00 | 0.2157 | 0.0659 | 16.89 | 2.55 |
+| ff | A2 -> Y | combinational | 0.080 | 3.00 | 0.1928 | 0.0651 | 14.26 | 2.54 |
+| ff | B1 -> Y | combinational | 0.080 | 3.00 | 0.1666 | 0.0536 | 11.27 | -0.09 |
+| ff | B2 -> Y | combinational | 0.080 | 3.00 | 0.1895 | 0.0551 | 14.05 | -0.17 |
 
 | corner | leakage pW (mean over states) |
 |---|---|

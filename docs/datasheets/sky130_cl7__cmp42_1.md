@@ -19,11 +19,11 @@ Layers: nwell 64/20, diff 65/20, poly 66/20, licon1 66/44, li1 67/20, mcon 67/44
 
 | pin | direction | cap tt fF | cap ss fF | cap ff fF | met1 access points |
 |---|---|---|---|---|---|
-| X1 | input | 9.86 | 9.67 | 10.01 | 2 |
-| X2 | input | 9.45 | 9.29 | 9.58 | 6 |
+| X1 | input | 9.87 | 9.68 | 10.02 | 2 |
+| X2 | input | 9.48 | 9.30 | 9.62 | 6 |
 | X3 | input | 6.66 | 6.53 | 6.76 | 2 |
-| X4 | input | 8.65 | 8.48 | 8.78 | 6 |
-| CIN | input | 6.47 | 6.34 | 6.57 | 2 |
+| X4 | input | 8.67 | 8.50 | 8.81 | 6 |
+| CIN | input | 6.47 | 6.35 | 6.57 | 2 |
 | COUT | output | - | - | - | - |
 | CARRY | output | - | - | - | - |
 | SUM | output | - | - | - | - |
@@ -36,43 +36,43 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 
 | corner | arc | type | slew ns | load fF | rise ns | fall ns | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | X1 -> COUT | combinational | 0.080 | 3.00 | 0.1872 | 0.3565 | 18.81 | 28.28 |
-| tt | X2 -> COUT | combinational | 0.080 | 3.00 | 0.1924 | 0.3568 | 19.14 | 28.47 |
-| tt | X3 -> COUT | combinational | 0.080 | 3.00 | 0.1872 | 0.3153 | 20.18 | 27.24 |
-| tt | X1 -> CARRY | combinational | 0.080 | 3.00 | 0.7878 | 0.8393 | 28.28 | 32.28 |
+| tt | X1 -> COUT | combinational | 0.080 | 3.00 | 0.1872 | 0.3566 | 23.10 | 35.02 |
+| tt | X2 -> COUT | combinational | 0.080 | 3.00 | 0.1924 | 0.3569 | 23.58 | 35.31 |
+| tt | X3 -> COUT | combinational | 0.080 | 3.00 | 0.1872 | 0.3154 | 25.14 | 32.76 |
+| tt | X1 -> CARRY | combinational | 0.080 | 3.00 | 0.7878 | 0.8393 | 28.28 | 33.40 |
 | tt | X2 -> CARRY | combinational | 0.080 | 3.00 | 0.7869 | 0.8223 | 28.47 | 32.10 |
 | tt | X3 -> CARRY | combinational | 0.080 | 3.00 | 0.7472 | 0.8117 | 27.24 | 30.96 |
 | tt | X4 -> CARRY | combinational | 0.080 | 3.00 | 0.1926 | 0.3545 | 9.70 | 19.95 |
 | tt | CIN -> CARRY | combinational | 0.080 | 3.00 | 0.1877 | 0.3142 | 11.27 | 18.07 |
-| tt | X1 -> SUM | combinational | 0.080 | 3.00 | 0.9745 | 0.9418 | 32.28 | 28.28 |
-| tt | X2 -> SUM | combinational | 0.080 | 3.00 | 0.9575 | 0.9410 | 32.10 | 28.47 |
-| tt | X3 -> SUM | combinational | 0.080 | 3.00 | 0.9469 | 0.9014 | 30.96 | 27.24 |
+| tt | X1 -> SUM | combinational | 0.080 | 3.00 | 0.9745 | 0.9418 | 35.02 | 56.10 |
+| tt | X2 -> SUM | combinational | 0.080 | 3.00 | 0.9575 | 0.9410 | 35.31 | 53.52 |
+| tt | X3 -> SUM | combinational | 0.080 | 3.00 | 0.9469 | 0.9014 | 37.16 | 51.24 |
 | tt | X4 -> SUM | combinational | 0.080 | 3.00 | 0.4885 | 0.4082 | 19.95 | 26.14 |
 | tt | CIN -> SUM | combinational | 0.080 | 3.00 | 0.4508 | 0.3956 | 18.07 | 23.85 |
-| ss | X1 -> COUT | combinational | 0.080 | 3.00 | 0.2843 | 0.5452 | 15.15 | 22.46 |
-| ss | X2 -> COUT | combinational | 0.080 | 3.00 | 0.2907 | 0.5469 | 15.41 | 22.65 |
-| ss | X3 -> COUT | combinational | 0.080 | 3.00 | 0.2789 | 0.4820 | 16.20 | 21.69 |
-| ss | X1 -> CARRY | combinational | 0.080 | 3.00 | 1.2130 | 1.3107 | 22.46 | 25.71 |
+| ss | X1 -> COUT | combinational | 0.080 | 3.00 | 0.2844 | 0.5453 | 18.62 | 27.77 |
+| ss | X2 -> COUT | combinational | 0.080 | 3.00 | 0.2908 | 0.5469 | 19.01 | 28.05 |
+| ss | X3 -> COUT | combinational | 0.080 | 3.00 | 0.2789 | 0.4820 | 20.20 | 26.60 |
+| ss | X1 -> CARRY | combinational | 0.080 | 3.00 | 1.2130 | 1.3107 | 22.46 | 26.52 |
 | ss | X2 -> CARRY | combinational | 0.080 | 3.00 | 1.2121 | 1.2847 | 22.65 | 25.59 |
 | ss | X3 -> CARRY | combinational | 0.080 | 3.00 | 1.1471 | 1.2719 | 21.69 | 24.78 |
 | ss | X4 -> CARRY | combinational | 0.080 | 3.00 | 0.2907 | 0.5435 | 7.99 | 15.92 |
 | ss | CIN -> CARRY | combinational | 0.080 | 3.00 | 0.2791 | 0.4807 | 9.20 | 14.45 |
-| ss | X1 -> SUM | combinational | 0.080 | 3.00 | 1.5188 | 1.4597 | 25.71 | 22.46 |
-| ss | X2 -> SUM | combinational | 0.080 | 3.00 | 1.4927 | 1.4588 | 25.59 | 22.65 |
-| ss | X3 -> SUM | combinational | 0.080 | 3.00 | 1.4799 | 1.3942 | 24.78 | 21.69 |
+| ss | X1 -> SUM | combinational | 0.080 | 3.00 | 1.5188 | 1.4597 | 27.77 | 44.47 |
+| ss | X2 -> SUM | combinational | 0.080 | 3.00 | 1.4927 | 1.4588 | 28.05 | 42.61 |
+| ss | X3 -> SUM | combinational | 0.080 | 3.00 | 1.4799 | 1.3942 | 29.85 | 40.99 |
 | ss | X4 -> SUM | combinational | 0.080 | 3.00 | 0.7493 | 0.6383 | 15.92 | 20.88 |
-| ss | CIN -> SUM | combinational | 0.080 | 3.00 | 0.6880 | 0.6233 | 14.45 | 19.25 |
-| ff | X1 -> COUT | combinational | 0.080 | 3.00 | 0.1340 | 0.2504 | 21.72 | 33.05 |
-| ff | X2 -> COUT | combinational | 0.080 | 3.00 | 0.1379 | 0.2504 | 22.06 | 33.21 |
-| ff | X3 -> COUT | combinational | 0.080 | 3.00 | 0.1366 | 0.2224 | 23.33 | 31.77 |
-| ff | X1 -> CARRY | combinational | 0.080 | 3.00 | 0.5567 | 0.5785 | 33.05 | 37.70 |
+| ss | CIN -> SUM | combinational | 0.080 | 3.00 | 0.6880 | 0.6235 | 14.45 | 19.25 |
+| ff | X1 -> COUT | combinational | 0.080 | 3.00 | 0.1340 | 0.2504 | 26.67 | 40.97 |
+| ff | X2 -> COUT | combinational | 0.080 | 3.00 | 0.1379 | 0.2504 | 27.16 | 41.21 |
+| ff | X3 -> COUT | combinational | 0.080 | 3.00 | 0.1366 | 0.2224 | 29.07 | 38.34 |
+| ff | X1 -> CARRY | combinational | 0.080 | 3.00 | 0.5567 | 0.5785 | 33.05 | 39.11 |
 | ff | X2 -> CARRY | combinational | 0.080 | 3.00 | 0.5559 | 0.5669 | 33.21 | 37.46 |
 | ff | X3 -> CARRY | combinational | 0.080 | 3.00 | 0.5303 | 0.5579 | 31.77 | 36.00 |
 | ff | X4 -> CARRY | combinational | 0.080 | 3.00 | 0.1383 | 0.2492 | 10.87 | 23.20 |
 | ff | CIN -> CARRY | combinational | 0.080 | 3.00 | 0.1372 | 0.2216 | 12.78 | 21.01 |
-| ff | X1 -> SUM | combinational | 0.080 | 3.00 | 0.6761 | 0.6583 | 37.70 | 33.05 |
-| ff | X2 -> SUM | combinational | 0.080 | 3.00 | 0.6646 | 0.6575 | 37.46 | 33.21 |
-| ff | X3 -> SUM | combinational | 0.080 | 3.00 | 0.6555 | 0.6320 | 36.00 | 31.77 |
+| ff | X1 -> SUM | combinational | 0.080 | 3.00 | 0.6761 | 0.6583 | 40.97 | 65.91 |
+| ff | X2 -> SUM | combinational | 0.080 | 3.00 | 0.6646 | 0.6575 | 41.21 | 62.64 |
+| ff | X3 -> SUM | combinational | 0.080 | 3.00 | 0.6555 | 0.6320 | 42.94 | 59.72 |
 | ff | X4 -> SUM | combinational | 0.080 | 3.00 | 0.3460 | 0.2815 | 23.20 | 30.50 |
 | ff | CIN -> SUM | combinational | 0.080 | 3.00 | 0.3214 | 0.2711 | 21.01 | 27.57 |
 

@@ -20,7 +20,7 @@ Layers: nwell 64/20, diff 65/20, poly 66/20, licon1 66/44, li1 67/20, mcon 67/44
 | pin | direction | cap tt fF | cap ss fF | cap ff fF | met1 access points |
 |---|---|---|---|---|---|
 | D | input | 12.08 | 12.18 | 11.89 | 4 |
-| CLK | input | 11.56 | 11.45 | 11.61 | 3 |
+| CLK | input | 12.27 | 12.12 | 12.40 | 3 |
 | Q | output | - | - | - | - |
 | VPWR, VGND | supply (met1 rails) | | | | |
 | VPB, VNB | nwell, substrate (tapped by tap_1) | | | | |
@@ -55,6 +55,6 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 
 | corner | leakage pW (mean over states) |
 |---|---|
-| tt | 18.2 |
-| ss | 31.5 |
-| ff | 46.3 |
+| tt | 24.5 |
+| ss | 32.1 |
+| ff | 43.7 |

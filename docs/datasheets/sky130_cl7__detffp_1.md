@@ -19,8 +19,8 @@ Layers: nwell 64/20, diff 65/20, poly 66/20, licon1 66/44, li1 67/20, mcon 67/44
 
 | pin | direction | cap tt fF | cap ss fF | cap ff fF | met1 access points |
 |---|---|---|---|---|---|
-| D | input | 3.83 | 4.20 | 3.75 | 13 |
-| CLK | input | 6.15 | 6.06 | 6.21 | 11 |
+| D | input | 3.83 | 3.92 | 3.75 | 13 |
+| CLK | input | 6.17 | 6.08 | 6.23 | 11 |
 | Q | output | - | - | - | - |
 | VPWR, VGND | supply (met1 rails) | | | | |
 | VPB, VNB | nwell, substrate (tapped by tap_1) | | | | |
@@ -61,6 +61,6 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 
 | corner | leakage pW (mean over states) |
 |---|---|
-| tt | 23.6 |
-| ss | 44.9 |
-| ff | 49.2 |
+| tt | 24.7 |
+| ss | 55.1 |
+| ff | 51.0 |

@@ -20,8 +20,8 @@ Layers: nwell 64/20, diff 65/20, poly 66/20, licon1 66/44, li1 67/20, mcon 67/44
 
 | pin | direction | cap tt fF | cap ss fF | cap ff fF | met1 access points |
 |---|---|---|---|---|---|
-| D | input | 7.04 | 7.00 | 6.87 | 2 |
-| CLK | input | 6.31 | 6.25 | 6.37 | 2 |
+| D | input | 6.94 | 7.00 | 6.87 | 2 |
+| CLK | input | 7.65 | 7.53 | 7.75 | 2 |
 | Q | output | - | - | - | - |
 | VPWR, VGND | supply (met1 rails) | | | | |
 | VPB, VNB | nwell, substrate (tapped by tap_1) | | | | |
@@ -56,6 +56,6 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 
 | corner | leakage pW (mean over states) |
 |---|---|
-| tt | 17.3 |
-| ss | 22.3 |
-| ff | 26.4 |
+| tt | 10.7 |
+| ss | 19.3 |
+| ff | 23.9 |

@@ -20,8 +20,8 @@ Layers: nwell 64/20, diff 65/20, poly 66/20, licon1 66/44, li1 67/20, mcon 67/44
 
 | pin | direction | cap tt fF | cap ss fF | cap ff fF | met1 access points |
 |---|---|---|---|---|---|
-| D | input | 6.43 | 6.73 | 6.71 | 7 |
-| CLK | input | 6.38 | 6.30 | 6.47 | 8 |
+| D | input | 6.43 | 6.43 | 6.40 | 7 |
+| CLK | input | 6.84 | 6.71 | 6.95 | 8 |
 | Q | output | - | - | - | - |
 | VPWR, VGND | supply (met1 rails) | | | | |
 | VPB, VNB | nwell, substrate (tapped by tap_1) | | | | |
@@ -47,6 +47,6 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 
 | corner | leakage pW (mean over states) |
 |---|---|
-| tt | 22.1 |
-| ss | 21.9 |
-| ff | 41.4 |
+| tt | 17.4 |
+| ss | 20.6 |
+| ff | 44.5 |

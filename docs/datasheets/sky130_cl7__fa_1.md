@@ -20,8 +20,8 @@ Layers: nwell 64/20, diff 65/20, poly 66/20, licon1 66/44, li1 67/20, mcon 67/44
 
 | pin | direction | cap tt fF | cap ss fF | cap ff fF | met1 access points |
 |---|---|---|---|---|---|
-| A | input | 9.88 | 9.69 | 10.03 | 2 |
-| B | input | 9.45 | 9.28 | 9.58 | 6 |
+| A | input | 9.88 | 9.69 | 10.04 | 2 |
+| B | input | 9.47 | 9.29 | 9.61 | 6 |
 | CIN | input | 6.66 | 6.53 | 6.76 | 2 |
 | COUT | output | - | - | - | - |
 | SUM | output | - | - | - | - |
@@ -37,19 +37,19 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 | tt | A -> COUT | combinational | 0.080 | 3.00 | 0.1871 | 0.3563 | 8.98 | 19.60 |
 | tt | B -> COUT | combinational | 0.080 | 3.00 | 0.1922 | 0.3564 | 9.53 | 19.89 |
 | tt | CIN -> COUT | combinational | 0.080 | 3.00 | 0.1871 | 0.3153 | 11.10 | 18.04 |
-| tt | A -> SUM | combinational | 0.080 | 3.00 | 0.4916 | 0.4286 | 19.60 | 26.67 |
+| tt | A -> SUM | combinational | 0.080 | 3.00 | 0.4916 | 0.4286 | 19.60 | 28.68 |
 | tt | B -> SUM | combinational | 0.080 | 3.00 | 0.4906 | 0.4101 | 19.89 | 26.18 |
 | tt | CIN -> SUM | combinational | 0.080 | 3.00 | 0.4524 | 0.4002 | 18.04 | 23.87 |
 | ss | A -> COUT | combinational | 0.080 | 3.00 | 0.2843 | 0.5451 | 7.41 | 15.60 |
 | ss | B -> COUT | combinational | 0.080 | 3.00 | 0.2905 | 0.5463 | 7.85 | 15.88 |
 | ss | CIN -> COUT | combinational | 0.080 | 3.00 | 0.2787 | 0.4818 | 9.05 | 14.43 |
-| ss | A -> SUM | combinational | 0.080 | 3.00 | 0.7541 | 0.6721 | 15.60 | 21.24 |
+| ss | A -> SUM | combinational | 0.080 | 3.00 | 0.7541 | 0.6721 | 15.60 | 22.69 |
 | ss | B -> SUM | combinational | 0.080 | 3.00 | 0.7531 | 0.6443 | 15.88 | 20.89 |
 | ss | CIN -> SUM | combinational | 0.080 | 3.00 | 0.6907 | 0.6321 | 14.43 | 19.26 |
-| ff | A -> COUT | combinational | 0.080 | 3.00 | 0.1339 | 0.2503 | 10.12 | 22.89 |
+| ff | A -> COUT | combinational | 0.080 | 3.00 | 0.1339 | 0.2503 | 10.12 | 23.12 |
 | ff | B -> COUT | combinational | 0.080 | 3.00 | 0.1377 | 0.2501 | 10.68 | 23.14 |
 | ff | CIN -> COUT | combinational | 0.080 | 3.00 | 0.1365 | 0.2223 | 12.60 | 20.96 |
-| ff | A -> SUM | combinational | 0.080 | 3.00 | 0.3477 | 0.2941 | 22.89 | 31.21 |
+| ff | A -> SUM | combinational | 0.080 | 3.00 | 0.3477 | 0.2941 | 23.12 | 33.71 |
 | ff | B -> SUM | combinational | 0.080 | 3.00 | 0.3468 | 0.2816 | 23.14 | 30.56 |
 | ff | CIN -> SUM | combinational | 0.080 | 3.00 | 0.3222 | 0.2730 | 20.96 | 27.59 |
 

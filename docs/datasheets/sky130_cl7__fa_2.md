@@ -20,7 +20,7 @@ Layers: nwell 64/20, diff 65/20, poly 66/20, licon1 66/44, li1 67/20, mcon 67/44
 | pin | direction | cap tt fF | cap ss fF | cap ff fF | met1 access points |
 |---|---|---|---|---|---|
 | A | input | 9.88 | 9.70 | 10.04 | 3 |
-| B | input | 9.47 | 9.30 | 9.60 | 2 |
+| B | input | 9.49 | 9.32 | 9.63 | 2 |
 | CIN | input | 6.70 | 6.58 | 6.81 | 2 |
 | COUT | output | - | - | - | - |
 | SUM | output | - | - | - | - |
@@ -36,19 +36,19 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 | tt | A -> COUT | combinational | 0.080 | 6.00 | 0.1980 | 0.4114 | 12.44 | 23.82 |
 | tt | B -> COUT | combinational | 0.080 | 6.00 | 0.2036 | 0.4141 | 13.21 | 24.09 |
 | tt | CIN -> COUT | combinational | 0.080 | 6.00 | 0.1968 | 0.3671 | 14.68 | 22.11 |
-| tt | A -> SUM | combinational | 0.080 | 6.00 | 0.5853 | 0.5020 | 23.82 | 31.34 |
+| tt | A -> SUM | combinational | 0.080 | 6.00 | 0.5853 | 0.5020 | 23.82 | 33.21 |
 | tt | B -> SUM | combinational | 0.080 | 6.00 | 0.5869 | 0.4840 | 24.09 | 30.60 |
 | tt | CIN -> SUM | combinational | 0.080 | 6.00 | 0.5454 | 0.4764 | 22.11 | 28.69 |
 | ss | A -> COUT | combinational | 0.080 | 6.00 | 0.3022 | 0.6320 | 10.04 | 18.82 |
 | ss | B -> COUT | combinational | 0.080 | 6.00 | 0.3088 | 0.6369 | 10.63 | 19.07 |
 | ss | CIN -> COUT | combinational | 0.080 | 6.00 | 0.2937 | 0.5622 | 11.75 | 17.51 |
-| ss | A -> SUM | combinational | 0.080 | 6.00 | 0.8985 | 0.7889 | 18.82 | 24.67 |
+| ss | A -> SUM | combinational | 0.080 | 6.00 | 0.8985 | 0.7889 | 18.82 | 26.07 |
 | ss | B -> SUM | combinational | 0.080 | 6.00 | 0.9012 | 0.7620 | 19.07 | 24.14 |
 | ss | CIN -> SUM | combinational | 0.080 | 6.00 | 0.8315 | 0.7532 | 17.51 | 22.81 |
 | ff | A -> COUT | combinational | 0.080 | 6.00 | 0.1412 | 0.2880 | 14.41 | 28.14 |
 | ff | B -> COUT | combinational | 0.080 | 6.00 | 0.1457 | 0.2896 | 15.30 | 28.35 |
 | ff | CIN -> COUT | combinational | 0.080 | 6.00 | 0.1434 | 0.2583 | 17.08 | 26.04 |
-| ff | A -> SUM | combinational | 0.080 | 6.00 | 0.4131 | 0.3439 | 28.14 | 37.33 |
+| ff | A -> SUM | combinational | 0.080 | 6.00 | 0.4131 | 0.3439 | 28.14 | 39.52 |
 | ff | B -> SUM | combinational | 0.080 | 6.00 | 0.4141 | 0.3315 | 28.35 | 36.36 |
 | ff | CIN -> SUM | combinational | 0.080 | 6.00 | 0.3884 | 0.3245 | 26.04 | 33.85 |
 

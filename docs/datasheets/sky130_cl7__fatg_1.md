@@ -18,8 +18,8 @@ Layers: nwell 64/20, diff 65/20, poly 66/20, licon1 66/44, li1 67/20, mcon 67/44
 
 | pin | direction | cap tt fF | cap ss fF | cap ff fF | met1 access points |
 |---|---|---|---|---|---|
-| A | input | 3.65 | 3.70 | 3.61 | 3 |
-| B | input | 3.94 | 3.93 | 3.94 | 3 |
+| A | input | 10.34 | 10.42 | 10.23 | 3 |
+| B | input | 9.59 | 9.22 | 9.87 | 3 |
 | CIN | input | 7.34 | 7.41 | 7.25 | 2 |
 | COUT | output | - | - | - | - |
 | SUM | output | - | - | - | - |
@@ -37,19 +37,19 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 | tt | CIN -> COUT | combinational | 0.080 | 3.00 | 0.2069 | 0.3216 | 2.05 | 16.16 |
 | tt | A -> SUM | combinational | 0.080 | 3.00 | 0.5628 | 0.6191 | 23.03 | 38.48 |
 | tt | B -> SUM | combinational | 0.080 | 3.00 | 0.6804 | 0.7374 | 30.72 | 44.19 |
-| tt | CIN -> SUM | combinational | 0.080 | 3.00 | 0.2006 | 0.3021 | 16.16 | 22.95 |
+| tt | CIN -> SUM | combinational | 0.080 | 3.00 | 0.1998 | 0.3050 | 16.16 | 24.45 |
 | ss | A -> COUT | combinational | 0.080 | 3.00 | 0.5970 | 1.2090 | 8.13 | 18.16 |
 | ss | B -> COUT | combinational | 0.080 | 3.00 | 0.5751 | 1.4095 | 9.47 | 20.51 |
 | ss | CIN -> COUT | combinational | 0.080 | 3.00 | 0.3308 | 0.5661 | 1.80 | 13.16 |
 | ss | A -> SUM | combinational | 0.080 | 3.00 | 0.9546 | 1.0681 | 18.21 | 30.36 |
 | ss | B -> SUM | combinational | 0.080 | 3.00 | 1.1545 | 1.2684 | 24.52 | 35.06 |
-| ss | CIN -> SUM | combinational | 0.080 | 3.00 | 0.3198 | 0.5311 | 13.16 | 18.71 |
+| ss | CIN -> SUM | combinational | 0.080 | 3.00 | 0.3181 | 0.5340 | 13.16 | 19.81 |
 | ff | A -> COUT | combinational | 0.080 | 3.00 | 0.2584 | 0.4774 | 11.84 | 26.36 |
 | ff | B -> COUT | combinational | 0.080 | 3.00 | 0.2440 | 0.5592 | 13.15 | 29.61 |
 | ff | CIN -> COUT | combinational | 0.080 | 3.00 | 0.1461 | 0.2123 | 2.20 | 18.38 |
 | ff | A -> SUM | combinational | 0.080 | 3.00 | 0.3909 | 0.4225 | 27.02 | 45.22 |
 | ff | B -> SUM | combinational | 0.080 | 3.00 | 0.4717 | 0.5039 | 35.74 | 51.74 |
-| ff | CIN -> SUM | combinational | 0.080 | 3.00 | 0.1422 | 0.2000 | 18.38 | 26.11 |
+| ff | CIN -> SUM | combinational | 0.080 | 3.00 | 0.1418 | 0.2021 | 18.38 | 27.96 |
 
 | corner | leakage pW (mean over states) |
 |---|---|

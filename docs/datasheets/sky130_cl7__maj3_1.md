@@ -21,7 +21,7 @@ Layers: nwell 64/20, diff 65/20, poly 66/20, licon1 66/44, li1 67/20, mcon 67/44
 | pin | direction | cap tt fF | cap ss fF | cap ff fF | met1 access points |
 |---|---|---|---|---|---|
 | A | input | 4.14 | 4.04 | 4.21 | 2 |
-| B | input | 3.54 | 3.45 | 3.61 | 2 |
+| B | input | 3.54 | 3.46 | 3.61 | 2 |
 | C | input | 2.03 | 1.98 | 2.06 | 4 |
 | X | output | - | - | - | - |
 | VPWR, VGND | supply (met1 rails) | | | | |
@@ -33,15 +33,15 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 
 | corner | arc | type | slew ns | load fF | rise ns | fall ns | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A -> X | combinational | 0.080 | 3.00 | 0.1671 | 0.2690 | 2.57 | 19.55 |
-| tt | B -> X | combinational | 0.080 | 3.00 | 0.1715 | 0.2741 | 4.04 | 19.73 |
-| tt | C -> X | combinational | 0.080 | 3.00 | 0.1623 | 0.2072 | 6.20 | 13.43 |
-| ss | A -> X | combinational | 0.080 | 3.00 | 0.2542 | 0.4086 | 2.45 | 15.69 |
-| ss | B -> X | combinational | 0.080 | 3.00 | 0.2599 | 0.4152 | 3.61 | 15.71 |
-| ss | C -> X | combinational | 0.080 | 3.00 | 0.2407 | 0.3161 | 5.28 | 10.79 |
-| ff | A -> X | combinational | 0.080 | 3.00 | 0.1197 | 0.1913 | 2.44 | 22.61 |
-| ff | B -> X | combinational | 0.080 | 3.00 | 0.1238 | 0.1949 | 4.17 | 23.01 |
-| ff | C -> X | combinational | 0.080 | 3.00 | 0.1192 | 0.1486 | 6.77 | 15.57 |
+| tt | A -> X | combinational | 0.080 | 3.00 | 0.1671 | 0.2690 | 5.40 | 19.55 |
+| tt | B -> X | combinational | 0.080 | 3.00 | 0.1715 | 0.2741 | 4.62 | 19.73 |
+| tt | C -> X | combinational | 0.080 | 3.00 | 0.1623 | 0.2407 | 6.20 | 14.87 |
+| ss | A -> X | combinational | 0.080 | 3.00 | 0.2542 | 0.4086 | 4.73 | 15.69 |
+| ss | B -> X | combinational | 0.080 | 3.00 | 0.2599 | 0.4152 | 4.12 | 15.71 |
+| ss | C -> X | combinational | 0.080 | 3.00 | 0.2427 | 0.3624 | 5.28 | 11.96 |
+| ff | A -> X | combinational | 0.080 | 3.00 | 0.1213 | 0.1913 | 5.73 | 22.61 |
+| ff | B -> X | combinational | 0.080 | 3.00 | 0.1238 | 0.1949 | 4.81 | 23.01 |
+| ff | C -> X | combinational | 0.080 | 3.00 | 0.1192 | 0.1728 | 6.77 | 17.17 |
 
 | corner | leakage pW (mean over states) |
 |---|---|

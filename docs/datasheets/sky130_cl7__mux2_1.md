@@ -32,13 +32,13 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 
 | corner | arc | type | slew ns | load fF | rise ns | fall ns | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A0 -> X | combinational | 0.080 | 3.00 | 0.1766 | 0.2810 | 8.68 | 17.08 |
+| tt | A0 -> X | combinational | 0.080 | 3.00 | 0.1772 | 0.3115 | 8.68 | 18.31 |
 | tt | A1 -> X | combinational | 0.080 | 3.00 | 0.1502 | 0.2066 | 4.79 | 12.91 |
 | tt | S -> X | combinational | 0.080 | 3.00 | 0.2382 | 0.2499 | 18.53 | 21.94 |
-| ss | A0 -> X | combinational | 0.080 | 3.00 | 0.2706 | 0.4268 | 7.22 | 13.63 |
+| ss | A0 -> X | combinational | 0.080 | 3.00 | 0.2728 | 0.4687 | 7.22 | 14.65 |
 | ss | A1 -> X | combinational | 0.080 | 3.00 | 0.2234 | 0.3142 | 4.05 | 10.38 |
 | ss | S -> X | combinational | 0.080 | 3.00 | 0.3488 | 0.3876 | 14.86 | 17.63 |
-| ff | A0 -> X | combinational | 0.080 | 3.00 | 0.1273 | 0.2000 | 9.72 | 19.96 |
+| ff | A0 -> X | combinational | 0.080 | 3.00 | 0.1273 | 0.2223 | 9.72 | 21.31 |
 | ff | A1 -> X | combinational | 0.080 | 3.00 | 0.1093 | 0.1482 | 5.27 | 14.96 |
 | ff | S -> X | combinational | 0.080 | 3.00 | 0.1784 | 0.1711 | 21.54 | 25.42 |
 

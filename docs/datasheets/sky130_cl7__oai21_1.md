@@ -34,13 +34,13 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 |---|---|---|---|---|---|---|---|---|
 | tt | A1 -> Y | combinational | 0.080 | 3.00 | 0.1884 | 0.0727 | 7.81 | 0.05 |
 | tt | A2 -> Y | combinational | 0.080 | 3.00 | 0.2029 | 0.0808 | 9.00 | 0.90 |
-| tt | B1 -> Y | combinational | 0.080 | 3.00 | 0.1393 | 0.0883 | 12.57 | 1.02 |
+| tt | B1 -> Y | combinational | 0.080 | 3.00 | 0.1474 | 0.0883 | 12.57 | 1.02 |
 | ss | A1 -> Y | combinational | 0.080 | 3.00 | 0.2733 | 0.1052 | 6.39 | 0.20 |
 | ss | A2 -> Y | combinational | 0.080 | 3.00 | 0.2958 | 0.1173 | 7.26 | 0.94 |
-| ss | B1 -> Y | combinational | 0.080 | 3.00 | 0.1884 | 0.1342 | 10.11 | 1.02 |
+| ss | B1 -> Y | combinational | 0.080 | 3.00 | 0.2000 | 0.1342 | 10.11 | 1.02 |
 | ff | A1 -> Y | combinational | 0.080 | 3.00 | 0.1422 | 0.0534 | 8.89 | -0.12 |
 | ff | A2 -> Y | combinational | 0.080 | 3.00 | 0.1516 | 0.0607 | 10.38 | 0.78 |
-| ff | B1 -> Y | combinational | 0.080 | 3.00 | 0.1110 | 0.0638 | 14.51 | 0.91 |
+| ff | B1 -> Y | combinational | 0.080 | 3.00 | 0.1168 | 0.0638 | 14.51 | 0.91 |
 
 | corner | leakage pW (mean over states) |
 |---|---|

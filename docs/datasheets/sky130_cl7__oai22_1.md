@@ -19,7 +19,7 @@ Layers: nwell 64/20, diff 65/20, poly 66/20, licon1 66/44, li1 67/20, mcon 67/44
 
 | pin | direction | cap tt fF | cap ss fF | cap ff fF | met1 access points |
 |---|---|---|---|---|---|
-| A1 | input | 1.98 | 1.93 | 2.01 | 2 |
+| A1 | input | 1.98 | 1.93 | 2.02 | 2 |
 | A2 | input | 2.09 | 2.04 | 2.13 | 2 |
 | B1 | input | 2.26 | 2.21 | 2.30 | 2 |
 | B2 | input | 2.05 | 2.00 | 2.09 | 2 |
@@ -33,18 +33,18 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 
 | corner | arc | type | slew ns | load fF | rise ns | fall ns | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | A1 -> Y | combinational | 0.080 | 3.00 | 0.2632 | 0.1000 | 14.86 | 2.17 |
-| tt | A2 -> Y | combinational | 0.080 | 3.00 | 0.2473 | 0.0936 | 13.55 | 1.40 |
-| tt | B1 -> Y | combinational | 0.080 | 3.00 | 0.1843 | 0.0708 | 7.43 | 0.11 |
-| tt | B2 -> Y | combinational | 0.080 | 3.00 | 0.2010 | 0.0794 | 8.78 | 0.96 |
-| ss | A1 -> Y | combinational | 0.080 | 3.00 | 0.3856 | 0.1529 | 11.94 | 2.01 |
-| ss | A2 -> Y | combinational | 0.080 | 3.00 | 0.3604 | 0.1424 | 10.97 | 1.31 |
-| ss | B1 -> Y | combinational | 0.080 | 3.00 | 0.2676 | 0.1020 | 6.12 | 0.23 |
-| ss | B2 -> Y | combinational | 0.080 | 3.00 | 0.2931 | 0.1150 | 7.12 | 0.99 |
-| ff | A1 -> Y | combinational | 0.080 | 3.00 | 0.1940 | 0.0717 | 17.17 | 2.20 |
-| ff | A2 -> Y | combinational | 0.080 | 3.00 | 0.1836 | 0.0673 | 15.55 | 1.37 |
-| ff | B1 -> Y | combinational | 0.080 | 3.00 | 0.1389 | 0.0521 | 8.41 | -0.05 |
-| ff | B2 -> Y | combinational | 0.080 | 3.00 | 0.1497 | 0.0599 | 10.08 | 0.84 |
+| tt | A1 -> Y | combinational | 0.080 | 3.00 | 0.2800 | 0.1000 | 14.86 | 2.17 |
+| tt | A2 -> Y | combinational | 0.080 | 3.00 | 0.2642 | 0.0936 | 13.55 | 1.40 |
+| tt | B1 -> Y | combinational | 0.080 | 3.00 | 0.1856 | 0.0812 | 8.68 | 1.26 |
+| tt | B2 -> Y | combinational | 0.080 | 3.00 | 0.2016 | 0.0874 | 10.00 | 2.07 |
+| ss | A1 -> Y | combinational | 0.080 | 3.00 | 0.4106 | 0.1529 | 11.94 | 2.01 |
+| ss | A2 -> Y | combinational | 0.080 | 3.00 | 0.3855 | 0.1424 | 10.97 | 1.31 |
+| ss | B1 -> Y | combinational | 0.080 | 3.00 | 0.2692 | 0.1176 | 7.06 | 1.20 |
+| ss | B2 -> Y | combinational | 0.080 | 3.00 | 0.2941 | 0.1281 | 8.04 | 1.94 |
+| ff | A1 -> Y | combinational | 0.080 | 3.00 | 0.2059 | 0.0717 | 17.17 | 2.20 |
+| ff | A2 -> Y | combinational | 0.080 | 3.00 | 0.1955 | 0.0673 | 15.55 | 1.37 |
+| ff | B1 -> Y | combinational | 0.080 | 3.00 | 0.1400 | 0.0612 | 9.94 | 1.23 |
+| ff | B2 -> Y | combinational | 0.080 | 3.00 | 0.1504 | 0.0657 | 11.57 | 2.08 |
 
 | corner | leakage pW (mean over states) |
 |---|---|
