@@ -11,7 +11,7 @@ GDS := $(foreach c,$(CELLS),build/gds/$(LIB)__$(c).gds)
 # run a step and print its wall time: $(call timed,NAME,COMMAND)
 timed = t=$$(date +%s); $(2); rc=$$?; echo "[time] $(1) $$(( $$(date +%s) - t )) s"; exit $$rc
 
-.PHONY: all venv cells rc lib views update-views reports signoff test platform block lclayout clean datasheets compare study study-quick mac
+.PHONY: all venv cells rc lib lib-check views update-views reports signoff test platform block lclayout clean datasheets compare study study-quick mac
 all: cells views lib reports
 
 venv: .venv/.done
@@ -56,6 +56,11 @@ build/signoff/$(LIB)__%.rc.spice: $(GDS)
 LIBS := $(LIB)__tt_025C_1v80.lib $(LIB)__ss_100C_1v60.lib $(LIB)__ff_n40C_1v95.lib
 lib: rc
 	@$(call timed,liberty,$(PY) -m char.run --corner tt ss ff --if-changed --out-dir build/views)
+
+## lib-check: the Liberty files against ngspice benches written apart from char/
+## (signoff/libcheck.py; make test runs it through tests/test_libcheck.py)
+lib-check: lib
+	@$(PY) -m signoff.libcheck $(addprefix build/views/,$(LIBS)) --report reports/lib_check.md
 
 update-views: $(VIEWS) lib
 	cp $(VIEWS) $(addprefix build/views/,$(LIBS)) views/

@@ -1,9 +1,9 @@
 """Liberty files of sky130_cl7 (char/): tools read them, a path through
-every cell times, off-grid re-simulation agrees with the tables (and
-halved tables of several cells are caught), regeneration equals the
-committed files, an empty or missing file fails every check, and unit
-tests of the function translation, sensitization, model trimming and the
-flop code path.
+every cell times, regeneration equals the committed files, an empty or
+missing file fails every check, and unit tests of the function
+translation, sensitizing states, the state selection, model trimming and
+the flop code path.  The values against independent benches:
+tests/test_libcheck.py.
 
 The regenerated files are build/views/<lib>.lib (made by `python3 -m
 char.run`, from the Makefile's `lib` target); a file whose input stamp
@@ -19,7 +19,7 @@ import sys
 import pytest
 
 from cells import library
-from char import config, liberty, logic, models, verify
+from char import comb, config, liberty, logic, models
 from char.spice import CharError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -64,20 +64,39 @@ def test_arcs_unateness():
     assert logic.arcs(["A", "B"], {"Y": "A"}) == [("A", "Y", "positive_unate", [({"B": 0}, 1)])]
 
 
-def test_state_cover():
-    """The cover of a full adder input: two states, one where SUM and COUT
-    both switch, one for the other SUM sense; every (output, sense) pair of
-    every input of every cell is covered."""
+def test_sensitizing_states():
+    """Every side-input state that switches an output, in binary order: a
+    full adder input has four (SUM switches in each, COUT in two); every
+    (output, sense) pair of every input of every cell occurs."""
     fa = library.CELLS["fa_1"]
-    cov = logic.cover(fa["inputs"], fa["outputs"], "A")
-    assert [sens for _, sens in cov] == [{"COUT": 1, "SUM": -1}, {"SUM": 1}]
+    sts = logic.sensitizing(fa["inputs"], fa["outputs"], "A")
+    assert [st for st, _ in sts] == [{"B": b, "CIN": c} for b in (0, 1) for c in (0, 1)]
+    assert [sens for _, sens in sts] == [{"SUM": 1}, {"COUT": 1, "SUM": -1},
+                                         {"COUT": 1, "SUM": -1}, {"SUM": 1}]
     for name, c in library.CELLS.items():
         for i in c["inputs"]:
-            got = {p for _, sens in logic.cover(c["inputs"], c["outputs"], i)
+            got = {p for _, sens in logic.sensitizing(c["inputs"], c["outputs"], i)
                    for p in sens.items()}
             want = {(o, s) for i2, o, u, sts in logic.arcs(c["inputs"], c["outputs"])
                     if i2 == i for _, s in sts}
             assert got == want, (name, i)
+
+
+def _screen(values):
+    """sim_input-like results: one output Y, every key at point (0, 0)."""
+    return [{"Y": {k: [[v]] for k in comb.KEYS}} for v in values]
+
+
+def test_select_states():
+    """The greedy cover keeps the worst state of every item and drops the
+    states within the margin of it; a state worst for one table only is
+    kept too."""
+    states = [({"B": b}, {"Y": 1}) for b in range(3)]
+    assert comb.select_states(states, _screen([1.0, 2.0, 1.99]), 0.02) == [1]
+    assert comb.select_states(states, _screen([1.0, 2.0, 1.9]), 0.02) == [1]
+    scr = _screen([1.0, 2.0, 1.0])
+    scr[2]["Y"]["fall_transition"] = [[5.0]]
+    assert comb.select_states(states, scr, 0.02) == [1, 2]
 
 
 def test_every_library_function_translates():
@@ -300,49 +319,11 @@ def test_yosys_maps_with_liberty(corner, tmp_path):
     assert p.returncode == 0, p.stdout + p.stderr
 
 
-# ------------------------------------------------------------ re-simulation
-@pytest.mark.parametrize("corner", sorted(LIBS))
-def test_resimulation_matches(corner):
-    """Every arc of every cell re-simulated at an off-grid point (input
-    transition and load between table indices) is within 10% of the table."""
-    os.chdir(ROOT)
-    errs = verify.check(built_lib(corner), corner)
-    assert errs == []
-
-
-def _halve_first_cell_rise(text, cell):
-    m = re.search(rf"cell \({re.escape(cell)}\) \{{.*?cell_rise \(\S+\) \{{\s*values \((.*?)\);",
-                  text, re.S)
-    assert m, cell
-    body = re.sub(r"-?\d+\.\d+", lambda x: f"{float(x.group()) / 2:.5f}", m.group(1))
-    return text[:m.start(1)] + body + text[m.end(1):]
-
-
-DAMAGE_CELLS = ["inv_1", "nand2_1", "fa_1", "cmp42_1", "dff_1", "detffs_1"]
-
-
-@pytest.mark.parametrize("corner", sorted(LIBS))
-def test_damaged_tables_fail(corner, tmp_path):
-    """The first cell_rise table of several cells (a combinational, a
-    non_unate multi-output, a flop rising_edge arc ...) halved: the
-    re-simulation check must name every one of them."""
-    os.chdir(ROOT)
-    lib = built_lib(corner)
-    text = open(lib).read()
-    cells = [c for c in DAMAGE_CELLS if c in library.built()]
-    bad = text
-    for c in cells:
-        bad = _halve_first_cell_rise(bad, library.get(c)["name"])
-    path = tmp_path / "bad.lib"
-    path.write_text(bad)
-    errs = verify.check(str(path), corner, cells)
-    for c in cells:
-        assert any(e.startswith(f"{c} ") and "cell_rise" in e for e in errs), (c, errs)
-
-
+# ------------------------------------------------------------ bad files
 @pytest.mark.parametrize("kind", ["empty", "missing", "no_cells"])
 def test_empty_or_missing_lib_fails(kind, tmp_path):
     """No check passes on an empty, missing or cell-less Liberty file."""
+    from signoff import libcheck
     os.chdir(ROOT)
     path = tmp_path / "x.lib"
     if kind == "empty":
@@ -350,7 +331,7 @@ def test_empty_or_missing_lib_fails(kind, tmp_path):
     elif kind == "no_cells":
         text = open(built_lib("tt")).read()
         path.write_text(text[:text.index("  cell (")] + "}\n")
-    assert verify.check(str(path), "tt") != []
+    assert libcheck.check(str(path))[0] != []
     with pytest.raises(AssertionError):
         _sta_times_every_cell(str(path), tmp_path)
     if kind != "no_cells":

@@ -35,6 +35,7 @@ Areas beside sky130_fd_sc_hd: `reports/area.md`; layout method per cell: `report
     make signoff      # the sign-off loop alone
     make rc           # Magic R+C netlist of every cell (build/signoff/<cell>/<cell>.rc.spice)
     make lib          # Liberty tt/ss/ff into build/views/ (skipped when its input stamp matches)
+    make lib-check    # build/views/*.lib against benches written apart from char/ (also run by make test)
     make update-views # copy regenerated LEF/Verilog/Liberty into views/ (make test checks they match)
     make platform     # OpenROAD-flow-scripts platform in build/platform/sky130_cl7
     make block        # the every-cell block through ORFS (timing repair at tt, ss and ff) and its
@@ -55,7 +56,7 @@ Areas beside sky130_fd_sc_hd: `reports/area.md`; layout method per cell: `report
 | `cells/library.py` | the cell list: pins, function, kind, width |
 | `cells/<cell>/` | hand-written CDL and the layout script of each cell |
 | `layout/` | drawing module (`draw.py`), lclayout runner and post-processing, tap-row builder, GDS merge |
-| `signoff/` | Magic/KLayout DRC, LVS, extraction, simulation, `run_all` |
+| `signoff/` | Magic/KLayout DRC, LVS, extraction, simulation, `run_all`; the Liberty check (`libcheck`, benches `libsim`, `libsim_flop`) |
 | `views/` | LEF, Verilog, datasheet writers, LEF-vs-GDS check, pin-access counter, area table; committed LEF and Verilog |
 | `char/` | our Liberty characterizer (ngspice on the R+C netlists) |
 | `platform/`, `flow/` | ORFS platform files, platform assembler, every-cell block and its sign-off |
@@ -78,9 +79,29 @@ Build output goes to `build/` (ignored): `build/gds/<cell>.gds`, the merged
 - `views/sky130_cl7__tt_025C_1v80.lib`, `views/sky130_cl7__ss_100C_1v60.lib`,
   `views/sky130_cl7__ff_n40C_1v95.lib` (corners in `tech/corners.py`; ff is the hold corner
   of the block's sign-off): written by `char/` from ngspice runs on the Magic R+C netlists
-  (method, axes and tolerances in each file's header).  Setup and hold are bisected
-  independently; where a hold would leave a setup + hold window narrower than one bisection
-  step (detffm_1's falling edge at ff: -3.5 ps), the hold is raised to it and the run says so.  Double-edge flops carry `rising_edge` and `falling_edge` CLK->Q arcs and
+  (method, axes and tolerances in each file's header).
+  - Combinational arcs carry no `when`, so each table is the worst side-input state: every
+    state of the other inputs that switches an output is simulated at five (transition,
+    load) points (the four corners of the grid and the pin-capacitance point), and a greedy
+    cover of the states within 2% of the worst there, for every output and table, is
+    simulated on the whole grid (`char/comb.py` `select_states`; e.g. cmp42_1 X1: 6 of 16
+    states).  Against every state on the whole grid (cmp42_1 X1-CIN at tt), the tables stay
+    within 2.1% of the worst state; with the previous single greedy cover of the
+    (output, sense) pairs they were up to 50% below it.  The run prints the states per
+    input.
+  - Setup and hold are bisected independently.  Where a hold would leave a setup + hold
+    window narrower than one bisection step, the hold is raised to that bound and the run
+    says so: a clean `make` raises 18 hold entries (detffs_1, detffm_1 and dff_1, mostly at
+    the 1.5 ns clock transition), by up to 780 ps (`ss detffm_1: hold F D fall point 1,1
+    raised -1264.6 -> -485.0 ps`).  Those entries are that bound, not measured holds.
+  - Flop pin capacitance comes from its own clock-to-Q run with a 20 ps maximum step (under
+    the 200 ps step of the other runs detffp_1's D fall charge at ss came out 14% high).
+    Flop leakage is measured on the second of two walks through the (CLK, D) states (the
+    first state after the operating point still settled: dff_1 `!D & CLK` was 2.2x high).
+    Per state it depends on the history of nodes stacked between off devices: the check
+    below finds up to 2x between visits of one state.
+
+  Double-edge flops carry `rising_edge` and `falling_edge` CLK->Q arcs and
   setup/hold on both edges; Liberty's `ff` group cannot express them, so they have no `ff`
   group and Q no function (OpenSTA and Yosys read them as sequential black boxes with timing).
   `detffp_1` (pulsed latch) limits its CLK transition to 0.4 ns (`max_transition`; its
@@ -90,6 +111,29 @@ Build output goes to `build/` (ignored): `build/gds/<cell>.gds`, the merged
   heap layout otherwise), and the netlist's capacitors are sorted.
   In blocks, the platform's clock tree uses `buf_8` (CTS picks it; with only `buf_4` a leaf
   of 7 flops reached 0.40 ns).
+- The Liberty check (`signoff/libcheck.py`, run by `make test` through
+  `tests/test_libcheck.py`, or `make lib-check`): every entry type of every cell in each
+  file is measured again by ngspice benches written apart from `char/`
+  (`signoff/libsim.py`, `signoff/libsim_flop.py`: their own decks, stimuli, windows and
+  time steps, at the corner, supply, temperature and thresholds the file states) and must
+  agree within 10%:
+  - combinational delay and transition at 0.27 ns / 9 fF x drive (between table indices)
+    against the slowest of every side-input state that switches the arc, internal power
+    against the largest (or within 2% of the cell's largest energy);
+  - every input pin's rise, fall and mean capacitance at 0.18 ns / 0.5 fF x drive, worst
+    state;
+  - flops: clock-to-Q and Q/CLK internal power per edge type, D and CLK capacitance,
+    setup and hold of every edge type and D direction at 0.03 ns / 0.03 ns (own search,
+    1 ps; within 10% or 10 ps; a raised hold may stand up to minus the smaller setup);
+  - leakage of every `when` state (combinational: DC operating point, within 10% or 10 fW;
+    flops: within 10% of the range over the visits of that state, which spans up to 2x, so
+    a halved flop leakage is caught only where its range is narrower).
+
+  `min_pulse_width` is not re-measured.  Measurements are kept per cell and corner in
+  `build/signoff/<cell>/libcheck/` while the netlist and the benches are unchanged, so the
+  damaged copies of `tests/test_libcheck.py` (setup halved, pin capacitance halved, holds
+  50 ps early, cell_rise, internal power and leakage halved) cost no simulation.  The two
+  cases of issues 13 and 14 are `tests/fixtures/c-r1-states` and `tests/fixtures/c-r1-entries`.
 - `views/sky130_cl7.v`: behavioural models, written from the Liberty just characterized; `specify` paths per Liberty arc with
   (rise, fall) delays ff:tt:ss at 0.08 ns / 6 fF x drive, and `$setuphold` on every
   capturing edge.  Icarus simulates the path delays with `-gspecify` but ignores timing checks.
