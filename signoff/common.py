@@ -6,6 +6,7 @@ is SIGNOFF_ROW_H (row height in um), meant for trying the scripts on
 foreign test layouts in /tmp; the default is tech/template.py ROW_H.
 """
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -120,6 +121,18 @@ def run(cmd, cwd=None, timeout=600, log=None, env=None):
         with open(log, "w") as f:
             f.write(p.stdout)
     return p.returncode, p.stdout
+
+
+def echoed(out, tag):
+    """{name: float} of the `<tag> name value` lines an ngspice run echoed
+    (a value that is not a number is left out)."""
+    got = {}
+    for m in re.finditer(rf"^{re.escape(tag)} (\S+) (\S+)\s*$", out, re.M):
+        try:
+            got[m.group(1)] = float(m.group(2))
+        except ValueError:
+            pass
+    return got
 
 
 def models_line(corner, netlist):

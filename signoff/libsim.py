@@ -98,13 +98,7 @@ class Bench:
                              log=log, timeout=timeout)
         if rc != 0:
             raise SignoffError(f"ngspice exit {rc} on {path} (see {log})")
-        got = {}
-        for m in re.finditer(r"^R (\S+) (\S+)\s*$", out, re.M):
-            try:
-                got[m.group(1)] = float(m.group(2))
-            except ValueError:
-                pass
-        return got
+        return common.echoed(out, "R")
 
     def meas(self, key, spec):
         """A measurement echoed as `R key value` (its own vector: a failed

@@ -146,12 +146,7 @@ def run_corner(name, corner, netlist, tag=""):
     common.need_file(common.SPICE_LIB, "ngspice model library")
     rc, out = common.run(["ngspice", "-b", os.path.abspath(sp)], cwd=d, log=log,
                          timeout=900)
-    got = {}
-    for mm in re.finditer(r"^SIGNOFF (\S+) (\S+)", out, re.M):
-        try:
-            got[mm.group(1)] = float(mm.group(2))
-        except ValueError:
-            pass
+    got = common.echoed(out, "SIGNOFF")
     miss = [nm for nm, *_ in meas if nm not in got]
     bin_err = re.search(r"^\s*m\.(\S+) .*?\bl=\s*(\S+)\s+w=\s*(\S+).*\n"
                         r"could not find a valid modelname", out, re.M)
