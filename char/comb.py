@@ -230,13 +230,19 @@ def characterize_input(short, corner, inp):
     simulated directly, several are screened first (select_states)."""
     states = input_states(short)[inp]
     slews, loads = config.slews_s(), config.loads_f(short)
-    if len(states) > 1:
-        screen = sim_input(short, corner, inp, states, slews, loads, tag="screen",
-                           pairs=set(config.SCREEN))
-        chosen = [states[j] for j in select_states(states, screen)]
-    else:
-        chosen = states
-    return chosen, sim_input(short, corner, inp, chosen, slews, loads), len(states)
+    if len(states) == 1:
+        return states, sim_input(short, corner, inp, states, slews, loads), 1
+    scr = set(config.SCREEN)
+    screen = sim_input(short, corner, inp, states, slews, loads, tag="screen", pairs=scr)
+    idx = select_states(states, screen)
+    rest = {(a, b) for a in range(len(slews)) for b in range(len(loads))} - scr
+    sims = sim_input(short, corner, inp, [states[j] for j in idx], slews, loads, pairs=rest)
+    for r, j in zip(sims, idx):          # the screen points are simulated already
+        for o, tabs in r.items():
+            for k, tab in tabs.items():
+                for a, b in scr:
+                    tab[a][b] = screen[j][o][k][a][b]
+    return [states[j] for j in idx], sims, len(states)
 
 
 def arc_tables(short, inp, states, sims):

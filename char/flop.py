@@ -444,6 +444,7 @@ def checks(short, corner, cslews=None, dslews=None, tag="grid"):
     lines, nck, nd, nq = _header(short, corner, f"{short} timing checks {tag}", c)
     i = lines.index(".control")
     lines[i:i] = spice.step_options(check=True)
+    lines.append(f"alter cl {fmt(config.loads_f(short)[0])}")     # Q load: index 0
     names = []
     for sr in searches:
         lines += _bisect_lines(sr, nck, nq, vdd, names)

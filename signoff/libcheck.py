@@ -20,9 +20,10 @@ temperature and thresholds the file states) and compared:
     CLK internal power against the energy of the edges of that type that
     leave Q alone, D capacitance and CLK capacitance (the largest over the
     clock edges of that direction) at C_POINT; setup and hold of every
-    edge type and D direction at K_POINT within CONSTR_ABS or CONSTR_TOL (a hold
-    may stand above the measured one up to minus the smaller setup: the
-    window rule of the header); leakage per (CLK, D) within TOL of the
+    edge type and D direction at K_POINT and the clock's min_pulse_width
+    high and low at M_POINT within CONSTR_ABS or CONSTR_TOL (a hold may
+    stand above the measured one up to minus the smaller setup: the window
+    rule of the header); leakage per (CLK, D) within TOL of the
     range over its visits in libsim_flop.flop_leakage (Q low and high,
     several histories).
 A measurement of a cell is kept in build/signoff/<cell>/libcheck/<corner>/
@@ -49,6 +50,7 @@ from signoff.common import SignoffError
 T_POINT = (0.27e-9, 9.0)      # (transition s, load fF x drive): timing and power
 C_POINT = (0.18e-9, 0.5)      # pin capacitance
 K_POINT = (0.03e-9, 0.5)      # setup/hold: clock and D transition, Q load fF x drive
+M_POINT = (0.01e-9, 0.5)      # min_pulse_width: clock transition, Q load
 TOL = 0.10
 E_FLOOR = 0.02                # energies: of the cell's largest energy at the point
 LEAK_FLOOR = 1e-14            # W: the last digit the files write (1e-5 nW)
@@ -111,8 +113,10 @@ def measure(short, cond):
                     x, dref = libsim_flop.search(short, cond, kind, edge, ddir, K_POINT[0],
                                                  K_POINT[0], point(K_POINT, short)[1])
                     cons.append([kind, edge, ddir, x, dref])
+        mpw = [[lv, *libsim_flop.pulse_width(short, cond, lv, *point(M_POINT, short))]
+               for lv in ("high", "low")]
         leak = libsim_flop.flop_leakage(short, cond)
-        return {"edges": rows, "constraints": cons,
+        return {"edges": rows, "constraints": cons, "pulse_widths": mpw,
                 "leakage": [[list(k), v] for k, v in sorted(leak.items())]}
     # tie, decap, fill, tap: leakage only (none without devices)
     _, text = pex.subckt_ports(pex.rc_path(short), c["name"])
@@ -125,7 +129,8 @@ def measure(short, cond):
 def _digest(short, cond):
     """Of what a measurement depends on: the netlist, the benches, measure()
     and the points (not the comparison: it reuses a measurement)."""
-    h = hashlib.sha256(json.dumps([cond, T_POINT, C_POINT, K_POINT], sort_keys=True).encode())
+    h = hashlib.sha256(json.dumps([cond, T_POINT, C_POINT, K_POINT, M_POINT],
+                                  sort_keys=True).encode())
     h.update(inspect.getsource(measure).encode())
     for f in (pex.rc_path(short), libsim.__file__, libsim_flop.__file__):
         with open(f, "rb") as fh:
@@ -343,6 +348,14 @@ def compare_flop(cmp, cell, c, m, cond):
     _caps(cmp, cell, "D", dq.get("rise"), dq.get("fall"))
     r, f = clkq.get("rise", []), clkq.get("fall", [])
     _caps(cmp, cell, "CLK", max(r, default=None), max(f, default=None))
+    ck = cell.find("pin", "CLK")
+    for lv, w, dref in m["pulse_widths"]:
+        key = f"min_pulse_width_{lv}"
+        if not ck or key not in ck[0].attrs:
+            cmp.errs.append(f"{cmp.short}: no CLK {key}")
+            continue
+        cmp.value(f"CLK {key} (pulse width)", float(ck[0].attrs[key]) * 1e-9, w, CONSTR_ABS,
+                  tol=CONSTR_TOL)
     setup = {}
     for kind, edge, ddir, xm, dref in m["constraints"]:
         if kind == "setup":
@@ -425,6 +438,8 @@ def check(libfile, cells=None, jobs=None, log=None):
 def _kind(what):
     if "constraint" in what:
         return what.split("_")[0]
+    if "pulse width" in what:
+        return "min pulse width"
     for k, name in (("capacitance", "pin capacitance"), ("leakage", "leakage"),
                     ("_power", "internal power"), ("transition", "transition")):
         if k in what:
@@ -432,7 +447,8 @@ def _kind(what):
     return "clock-to-Q delay" if "CLK->Q" in what else "delay"
 
 
-UNITS = {"setup": (1e12, "ps"), "hold": (1e12, "ps"), "pin capacitance": (1e15, "fF"),
+UNITS = {"setup": (1e12, "ps"), "hold": (1e12, "ps"), "min pulse width": (1e12, "ps"),
+         "pin capacitance": (1e15, "fF"),
          "leakage": (1e12, "pW"), "internal power": (1e15, "fJ")}
 
 

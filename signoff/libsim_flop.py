@@ -169,11 +169,10 @@ def search(short, cond, kind, edge, ddir, clk_slew, d_slew, load):
     else:
         types = ["F", "R"] if b.both else ["R", "F", "R"]
     times = [0.3e-9 + half + 2 * half * k for k in range(len(types))]
-    clk = b.pwl(b.clock(types, times, cr))
+    clk = b.clock(types, times, cr)
     tc = times[-1] + cr * cond[f"in_{'rise' if edge == 'R' else 'fall'}"]
     th_d = cond[f"in_{ddir}"]          # D's threshold crossing: a fraction th_d into its ramp
     pre = 1 - x_val
-    tstop = tc + half
 
     def dwave(x):
         if kind == "setup":        # pre, then X crossing its threshold x before the clock
@@ -184,25 +183,66 @@ def search(short, cond, kind, edge, ddir, clk_slew, d_slew, load):
         return [(0.0, pre * vdd), (t0, pre * vdd), (t0 + dr, x_val * vdd),
                 (t, x_val * vdd), (t + dr, pre * vdd)]
     lo, hi = (-half / 2, half - 2 * dr) if kind == "setup" else (-half + 3 * dr, half / 2)
-    thq = cond[f"out_{'rise' if x_val else 'fall'}"] * vdd
-    tag = f"{kind}_{edge}_{ddir}"
+    return _search(b, f"{kind}_{edge}_{ddir}", lambda x: clk, dwave, lambda x: tc, x_val,
+                   lo, hi, tc + half, load)
+
+
+def pulse_width(short, cond, level, clk_slew, load):
+    """Narrowest clock pulse (s, threshold to threshold) of the level
+    ("high"/"low") after which Q holds the D it captured within 1.1 x d_ref
+    (d_ref: a wide pulse), and d_ref.  D changes from 0 to 1 half a slot
+    before the pulse; an earlier edge (and its twin) captured 0.  Captured
+    at the pulse's first edge, or at its closing rising edge by a low pulse
+    of a rising-edge flop; a pulse as narrow as the clock ramp that still
+    works gives the ramp's width."""
+    b = FlopBench(short, cond)
+    vdd = b.vdd
+    cr = b.ramp(clk_slew)
+    half = b.half_slot(cr, load, SEARCH_SETTLE)
+    t_a = 0.3e-9 + half
+    pre = ["R", "F"] if level == "high" else ["R"]
+    t_p = t_a + 2 * half * len(pre)                  # the pulse's first edge starts here
+    first, second = ("R", "F") if level == "high" else ("F", "R")
+    th = {"R": cond["in_rise"], "F": cond["in_fall"]}
+    t1 = t_p + cr * th[first]                        # its threshold crossing
+
+    def clk(w):
+        t2 = t1 + w - cr * th[second]                # the closing edge crosses w later
+        return b.clock(pre + [first, second], [t_a + 2 * half * k for k in range(len(pre))]
+                       + [t_p, t2], cr)
+    dwave = [(0.0, 0.0), (t_p - half, 0.0), (t_p - half + cr, vdd)]
+    closing = not b.both and first == "F"
+
+    def tref(w):
+        return t1 + w if closing else t1
+    lo, hi = cr * 1.2, 2 * half
+    return _search(b, f"mpw_{level}", clk, lambda w: dwave, tref, 1, lo, hi,
+                   t_p + 3 * half + hi, load, lo_may_pass=True)
+
+
+def _search(b, tag, clk_fn, d_fn, tref_fn, want, lo, hi, tstop, load, lo_may_pass=False):
+    """Smallest x in [lo, hi] whose trial passes (module text), and d_ref
+    (the delay at hi).  clk_fn(x), d_fn(x): PWL points; tref_fn(x): the
+    capturing edge's threshold crossing; want: the value Q must take."""
+    vdd = b.vdd
+    thq = b.cond[f"out_{'rise' if want else 'fall'}"] * vdd
 
     def trials(xs):
         lines = b.head(f"{tag} trials") + b.sources()
-        lines.append(f"alter @v_clk[pwl] = [ {clk} ]")
         lines.append(f"alter @c_q[capacitance] = {fmt(load)}")
         for n, x in enumerate(xs):
-            lines += [f"alter @v_d[pwl] = [ {b.pwl(dwave(x))} ]", b.tran(tstop, TRIAL_RAMP)]
+            lines += [f"alter @v_clk[pwl] = [ {b.pwl(clk_fn(x))} ]",
+                      f"alter @v_d[pwl] = [ {b.pwl(d_fn(x))} ]", b.tran(tstop, TRIAL_RAMP)]
             lines += b.meas(f"c_{n}", f"when v({b.q})={fmt(thq)} cross=LAST")
             lines += b.meas(f"v_{n}", f"find v({b.q}) at={fmt(tstop - 2e-12)}")
             lines.append("destroy all")
         got = b.run(tag, lines)
         out = []
-        for n in range(len(xs)):
-            v, c = got.get(f"v_{n}"), got.get(f"c_{n}")
-            ok = v is not None and abs(v - x_val * vdd) <= Q_END * vdd and c is not None \
-                and c > tc
-            out.append(c - tc if ok else None)
+        for n, x in enumerate(xs):
+            v, c, t0 = got.get(f"v_{n}"), got.get(f"c_{n}"), tref_fn(x)
+            ok = v is not None and abs(v - want * vdd) <= Q_END * vdd and c is not None \
+                and c > t0
+            out.append(c - t0 if ok else None)
         return out
     pts = {}                        # trial x -> delay (None: Q not captured)
 
@@ -211,15 +251,17 @@ def search(short, cond, kind, edge, ddir, clk_slew, d_slew, load):
     run([hi, lo] + [lo + (hi - lo) * n / 4 for n in (1, 2, 3)])
     dref = pts[hi]
     if dref is None:
-        raise SignoffError(f"{short} {tag}: Q does not capture with D {fmt(hi * 1e9)} ns "
-                           f"from the edge (see {b.dir}/{tag}.log)")
+        raise SignoffError(f"{b.short} {tag}: Q does not capture at {fmt(hi * 1e9)} ns "
+                           f"(see {b.dir}/{tag}.log)")
     target = PUSHOUT * dref
 
     def passes(x):
         return pts[x] is not None and pts[x] <= target
     if passes(lo):
-        raise SignoffError(f"{short} {tag}: Q still captures with D {fmt(lo * 1e9)} ns "
-                           f"from the edge (see {b.dir}/{tag}.log)")
+        if lo_may_pass:
+            return lo, dref
+        raise SignoffError(f"{b.short} {tag}: Q still captures at {fmt(lo * 1e9)} ns "
+                           f"(see {b.dir}/{tag}.log)")
     even = False
     for _ in range(SEARCH_ROUNDS):
         # bracket: largest failing trial, smallest passing one above it
@@ -239,7 +281,7 @@ def search(short, cond, kind, edge, ddir, clk_slew, d_slew, load):
         a2 = max(x for x in pts if not passes(x))
         b2 = min(x for x in pts if x > a2 and passes(x))
         even = b2 - a2 > w / 2          # the estimate missed: quarter the bracket next
-    raise SignoffError(f"{short} {tag}: no {fmt(SEARCH_RES * 1e12)} ps bracket after "
+    raise SignoffError(f"{b.short} {tag}: no {fmt(SEARCH_RES * 1e12)} ps bracket after "
                        f"{SEARCH_ROUNDS} rounds (see {b.dir}/{tag}.log)")
 
 

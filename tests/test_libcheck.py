@@ -4,8 +4,8 @@ from the characterizer (signoff/libsim.py, signoff/libsim_flop.py).
 The regenerated file of every corner passes; damaged copies fail and name
 each damaged cell: every setup value halved and every input pin
 capacitance halved (what the damaged generators of issue 14 write), holds
-made 50 ps earlier, the first cell_rise of several cells halved, internal
-power and leakage halved.  The two cases of tests/fixtures/: c-r1-states
+made 50 ps earlier, pulse widths halved, the first cell_rise of several
+cells halved, internal power and leakage halved.  The two cases of tests/fixtures/: c-r1-states
 (issue 13: each listed side-input state simulated with the case's
 stimulus, the table at or above 0.9 x the slowest, at tt and ss) and
 c-r1-entries (issue 14: pin capacitance and dff_1 setup/hold against the
@@ -80,6 +80,11 @@ def earlier_hold(text):
     return _shift_groups(text, r"hold_(?:rising|falling)", -0.05)
 
 
+def halve_pulse_width(text):
+    return re.sub(r"(min_pulse_width_(?:high|low) : )(\d+\.\d+);",
+                  lambda m: f"{m.group(1)}{float(m.group(2)) / 2:.5f};", text)
+
+
 def halve_pin_caps(text):
     return re.sub(r"(?m)^(\s+(?:rise_|fall_)?capacitance : )(\d+\.\d+);",
                   lambda m: f"{m.group(1)}{float(m.group(2)) / 2:.6f};", text)
@@ -116,6 +121,7 @@ def test_regenerated_files_pass(corner):
 DAMAGES = {
     "halved setup": (halve_setup, FLOPS, "setup_"),
     "hold 50 ps earlier": (earlier_hold, FLOPS, "hold_"),
+    "halved pulse width": (halve_pulse_width, FLOPS, "min_pulse_width"),
     "halved pin capacitance": (halve_pin_caps, INPUT_CELLS, "capacitance"),
 }
 CELL_DAMAGES = {

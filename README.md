@@ -123,16 +123,20 @@ Build output goes to `build/` (ignored): `build/gds/<cell>.gds`, the merged
   - every input pin's rise, fall and mean capacitance at 0.18 ns / 0.5 fF x drive, worst
     state;
   - flops: clock-to-Q and Q/CLK internal power per edge type, D and CLK capacitance,
-    setup and hold of every edge type and D direction at 0.03 ns / 0.03 ns (own search,
-    1 ps; within 10% or 10 ps; a raised hold may stand up to minus the smaller setup);
+    setup and hold of every edge type and D direction at 0.03 ns / 0.03 ns and the
+    minimum pulse widths at 0.01 ns (own search, 1 ps; within 3% or 10 ps; a raised hold
+    may stand up to minus the smaller setup);
   - leakage of every `when` state (combinational: DC operating point, within 10% or 10 fW;
     flops: within 10% of the range over the visits of that state, which spans up to 2x, so
     a halved flop leakage is caught only where its range is narrower).
 
-  `min_pulse_width` is not re-measured.  Measurements are kept per cell and corner in
+  The check found, besides issue 13's states: the setup/hold/pulse-width runs had left Q
+  at the deck's 1 fF instead of the 0.5 fF x drive meant (dff_1's pulse-width reference
+  delay 219 instead of 205 ps at ss); flop pin capacitance and leakage (above).
+  Measurements are kept per cell and corner in
   `build/signoff/<cell>/libcheck/` while the netlist and the benches are unchanged, so the
   damaged copies of `tests/test_libcheck.py` (setup halved, pin capacitance halved, holds
-  50 ps early, cell_rise, internal power and leakage halved) cost no simulation.  The two
+  50 ps early, pulse widths, cell_rise, internal power and leakage halved) cost no simulation.  The two
   cases of issues 13 and 14 are `tests/fixtures/c-r1-states` and `tests/fixtures/c-r1-entries`.
 - `views/sky130_cl7.v`: behavioural models, written from the Liberty just characterized; `specify` paths per Liberty arc with
   (rise, fall) delays ff:tt:ss at 0.08 ns / 6 fF x drive, and `$setuphold` on every

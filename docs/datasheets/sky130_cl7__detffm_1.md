@@ -32,22 +32,22 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 | corner | arc | type | slew ns | load fF | rise ns | fall ns | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
 | tt | CLK -> D | hold_falling | 0.030 | - | -0.0129 | -0.0564 | - | - |
-| tt | CLK -> D | hold_rising | 0.030 | - | 0.0307 | 0.0065 | - | - |
-| tt | CLK -> D | setup_falling | 0.030 | - | 0.0658 | 0.3264 | - | - |
+| tt | CLK -> D | hold_rising | 0.030 | - | 0.0274 | 0.0065 | - | - |
+| tt | CLK -> D | setup_falling | 0.030 | - | 0.0674 | 0.3298 | - | - |
 | tt | CLK -> D | setup_rising | 0.030 | - | 0.1853 | 0.1720 | - | - |
 | tt | CLK -> Q | rising_edge | 0.080 | 3.00 | 0.1923 | 0.2632 | 46.25 | 74.34 |
 | tt | CLK -> Q | falling_edge | 0.080 | 3.00 | 0.3947 | 0.3251 | 46.25 | 74.34 |
 | tt | CLK | clock pin energy | 0.080 | - | - | - | -3.48 | 36.52 |
-| ss | CLK -> D | hold_falling | 0.030 | - | -0.0171 | -0.0800 | - | - |
-| ss | CLK -> D | hold_rising | 0.030 | - | 0.0428 | 0.0114 | - | - |
-| ss | CLK -> D | setup_falling | 0.030 | - | 0.1422 | 0.4792 | - | - |
+| ss | CLK -> D | hold_falling | 0.030 | - | -0.0200 | -0.0800 | - | - |
+| ss | CLK -> D | hold_rising | 0.030 | - | 0.0400 | 0.0114 | - | - |
+| ss | CLK -> D | setup_falling | 0.030 | - | 0.1451 | 0.4879 | - | - |
 | ss | CLK -> D | setup_rising | 0.030 | - | 0.3397 | 0.2729 | - | - |
 | ss | CLK -> Q | rising_edge | 0.080 | 3.00 | 0.2934 | 0.4414 | 36.83 | 59.19 |
 | ss | CLK -> Q | falling_edge | 0.080 | 3.00 | 0.6063 | 0.5276 | 36.83 | 59.19 |
 | ss | CLK | clock pin energy | 0.080 | - | - | - | -2.54 | 29.03 |
 | ff | CLK -> D | hold_falling | 0.030 | - | -0.0080 | -0.0393 | - | - |
 | ff | CLK -> D | hold_rising | 0.030 | - | 0.0145 | 0.0032 | - | - |
-| ff | CLK -> D | setup_falling | 0.030 | - | 0.0409 | 0.2451 | - | - |
+| ff | CLK -> D | setup_falling | 0.030 | - | 0.0409 | 0.2484 | - | - |
 | ff | CLK -> D | setup_rising | 0.030 | - | 0.1173 | 0.1206 | - | - |
 | ff | CLK -> Q | rising_edge | 0.080 | 3.00 | 0.1411 | 0.1725 | 53.94 | 86.65 |
 | ff | CLK -> Q | falling_edge | 0.080 | 3.00 | 0.2871 | 0.2285 | 53.94 | 86.65 |

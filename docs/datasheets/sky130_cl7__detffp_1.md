@@ -37,14 +37,14 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 
 | corner | arc | type | slew ns | load fF | rise ns | fall ns | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | CLK -> D | hold_falling | 0.030 | - | 0.3610 | 0.3610 | - | - |
-| tt | CLK -> D | hold_rising | 0.030 | - | 0.3932 | 0.3449 | - | - |
-| tt | CLK -> D | setup_falling | 0.030 | - | -0.2530 | -0.1832 | - | - |
-| tt | CLK -> D | setup_rising | 0.030 | - | -0.2563 | -0.2048 | - | - |
+| tt | CLK -> D | hold_falling | 0.030 | - | 0.3610 | 0.3594 | - | - |
+| tt | CLK -> D | hold_rising | 0.030 | - | 0.3932 | 0.3432 | - | - |
+| tt | CLK -> D | setup_falling | 0.030 | - | -0.2530 | -0.1816 | - | - |
+| tt | CLK -> D | setup_rising | 0.030 | - | -0.2546 | -0.2032 | - | - |
 | tt | CLK -> Q | rising_edge | 0.063 | 3.00 | 0.4321 | 0.4139 | 75.98 | 94.57 |
 | tt | CLK -> Q | falling_edge | 0.063 | 3.00 | 0.4558 | 0.4283 | 75.98 | 94.57 |
 | tt | CLK | clock pin energy | 0.063 | - | - | - | 67.03 | 67.32 |
-| ss | CLK -> D | hold_falling | 0.030 | - | 0.5427 | 0.5799 | - | - |
+| ss | CLK -> D | hold_falling | 0.030 | - | 0.5427 | 0.5770 | - | - |
 | ss | CLK -> D | hold_rising | 0.030 | - | 0.6056 | 0.5599 | - | - |
 | ss | CLK -> D | setup_falling | 0.030 | - | -0.3895 | -0.2675 | - | - |
 | ss | CLK -> D | setup_rising | 0.030 | - | -0.4098 | -0.3401 | - | - |
@@ -53,7 +53,7 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 | ss | CLK | clock pin energy | 0.063 | - | - | - | 53.10 | 53.19 |
 | ff | CLK -> D | hold_falling | 0.030 | - | 0.2611 | 0.2482 | - | - |
 | ff | CLK -> D | hold_rising | 0.030 | - | 0.2852 | 0.2417 | - | - |
-| ff | CLK -> D | setup_falling | 0.030 | - | -0.1766 | -0.1285 | - | - |
+| ff | CLK -> D | setup_falling | 0.030 | - | -0.1766 | -0.1268 | - | - |
 | ff | CLK -> D | setup_rising | 0.030 | - | -0.1766 | -0.1351 | - | - |
 | ff | CLK -> Q | rising_edge | 0.063 | 3.00 | 0.2998 | 0.2903 | 88.60 | 109.98 |
 | ff | CLK -> Q | falling_edge | 0.063 | 3.00 | 0.3196 | 0.3033 | 88.60 | 109.98 |

@@ -33,23 +33,23 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 | corner | arc | type | slew ns | load fF | rise ns | fall ns | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
 | tt | CLK -> D | hold_falling | 0.030 | - | 0.0049 | -0.0241 | - | - |
-| tt | CLK -> D | hold_rising | 0.030 | - | 0.0452 | -0.0016 | - | - |
-| tt | CLK -> D | setup_falling | 0.030 | - | 0.0392 | 0.1438 | - | - |
-| tt | CLK -> D | setup_rising | 0.030 | - | 0.1272 | 0.1521 | - | - |
+| tt | CLK -> D | hold_rising | 0.030 | - | 0.0435 | -0.0016 | - | - |
+| tt | CLK -> D | setup_falling | 0.030 | - | 0.0392 | 0.1455 | - | - |
+| tt | CLK -> D | setup_rising | 0.030 | - | 0.1305 | 0.1521 | - | - |
 | tt | CLK -> Q | rising_edge | 0.080 | 3.00 | 0.1827 | 0.2112 | 26.26 | 44.50 |
 | tt | CLK -> Q | falling_edge | 0.080 | 3.00 | 0.2879 | 0.2442 | 26.26 | 44.50 |
 | tt | CLK | clock pin energy | 0.080 | - | - | - | -3.63 | 18.63 |
 | ss | CLK -> D | hold_falling | 0.030 | - | 0.0114 | 0.0171 | - | - |
 | ss | CLK -> D | hold_rising | 0.030 | - | 0.0629 | 0.0029 | - | - |
-| ss | CLK -> D | setup_falling | 0.030 | - | 0.0753 | 0.2206 | - | - |
-| ss | CLK -> D | setup_rising | 0.030 | - | 0.2206 | 0.2293 | - | - |
+| ss | CLK -> D | setup_falling | 0.030 | - | 0.0782 | 0.2235 | - | - |
+| ss | CLK -> D | setup_rising | 0.030 | - | 0.2235 | 0.2322 | - | - |
 | ss | CLK -> Q | rising_edge | 0.080 | 3.00 | 0.2820 | 0.3449 | 20.94 | 35.86 |
 | ss | CLK -> Q | falling_edge | 0.080 | 3.00 | 0.4325 | 0.3780 | 20.94 | 35.86 |
 | ss | CLK | clock pin energy | 0.080 | - | - | - | -2.70 | 14.76 |
 | ff | CLK -> D | hold_falling | 0.030 | - | 0.0016 | -0.0241 | - | - |
 | ff | CLK -> D | hold_rising | 0.030 | - | 0.0307 | -0.0032 | - | - |
-| ff | CLK -> D | setup_falling | 0.030 | - | 0.0260 | 0.1023 | - | - |
-| ff | CLK -> D | setup_rising | 0.030 | - | 0.0840 | 0.1040 | - | - |
+| ff | CLK -> D | setup_falling | 0.030 | - | 0.0276 | 0.1040 | - | - |
+| ff | CLK -> D | setup_rising | 0.030 | - | 0.0857 | 0.1040 | - | - |
 | ff | CLK -> Q | rising_edge | 0.080 | 3.00 | 0.1319 | 0.1421 | 30.58 | 51.37 |
 | ff | CLK -> Q | falling_edge | 0.080 | 3.00 | 0.2100 | 0.1732 | 30.58 | 51.37 |
 | ff | CLK | clock pin energy | 0.080 | - | - | - | -4.49 | 21.89 |

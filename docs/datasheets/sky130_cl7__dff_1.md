@@ -32,16 +32,16 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 
 | corner | arc | type | slew ns | load fF | rise ns | fall ns | E rise fJ | E fall fJ |
 |---|---|---|---|---|---|---|---|---|
-| tt | CLK -> D | hold_rising | 0.030 | - | -0.0096 | 0.0032 | - | - |
-| tt | CLK -> D | setup_rising | 0.030 | - | 0.1272 | 0.1604 | - | - |
+| tt | CLK -> D | hold_rising | 0.030 | - | -0.0064 | 0.0032 | - | - |
+| tt | CLK -> D | setup_rising | 0.030 | - | 0.1272 | 0.1621 | - | - |
 | tt | CLK -> Q | rising_edge | 0.080 | 3.00 | 0.1934 | 0.2872 | 17.07 | 18.55 |
 | tt | CLK | clock pin energy | 0.080 | - | - | - | -0.99 | 19.04 |
-| ss | CLK -> D | hold_rising | 0.030 | - | -0.0371 | 0.0086 | - | - |
+| ss | CLK -> D | hold_rising | 0.030 | - | -0.0343 | 0.0086 | - | - |
 | ss | CLK -> D | setup_rising | 0.030 | - | 0.2293 | 0.2555 | - | - |
 | ss | CLK -> Q | rising_edge | 0.080 | 3.00 | 0.2988 | 0.4892 | 13.77 | 13.93 |
 | ss | CLK | clock pin energy | 0.080 | - | - | - | -0.71 | 15.00 |
-| ff | CLK -> D | hold_rising | 0.030 | - | 0.0000 | 0.0016 | - | - |
-| ff | CLK -> D | setup_rising | 0.030 | - | 0.0840 | 0.1222 | - | - |
+| ff | CLK -> D | hold_rising | 0.030 | - | 0.0016 | 0.0016 | - | - |
+| ff | CLK -> D | setup_rising | 0.030 | - | 0.0857 | 0.1222 | - | - |
 | ff | CLK -> Q | rising_edge | 0.080 | 3.00 | 0.1402 | 0.1875 | 19.55 | 22.82 |
 | ff | CLK | clock pin energy | 0.080 | - | - | - | -1.26 | 22.40 |
 
