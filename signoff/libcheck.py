@@ -15,7 +15,7 @@ temperature and thresholds the file states) and compared:
   pin capacitance, at C_POINT: every input, every state; rise and fall
     within TOL of the largest input charge / VDD, capacitance of their mean;
   leakage_power of every `when` state within TOL (or LEAK_FLOOR) of its DC
-    operating point, cell_leakage_power of their mean;
+    operating point, cell_leakage_power of the mean over the states;
   flops: clock-to-Q tables per edge type and Q internal power at T_POINT;
     CLK internal power against the energy of the edges of that type that
     leave Q alone, D capacitance and CLK capacitance (the largest over the
@@ -289,13 +289,15 @@ def compare_leakage(cmp, cell, c, m):
         v = per[st]
         lo, hi = (min(v), max(v)) if isinstance(v, list) else (v, v)
         cmp.value(f"leakage when {when[st]}", file_states[st], (lo + hi) / 2, LEAK_FLOOR, lo, hi)
-    vals = [x for v in per.values() for x in (v if isinstance(v, list) else [v])]
     if "cell_leakage_power" not in cell.attrs:
         cmp.errs.append(f"{cmp.short}: no cell_leakage_power")
-    elif vals:
-        mean = sum(sum(v) / len(v) if isinstance(v, list) else v for v in per.values()) / len(per)
-        cmp.value("cell_leakage_power", float(cell.attrs["cell_leakage_power"]) * 1e-9, mean,
-                  LEAK_FLOOR, min(vals), max(vals))
+        return
+    # the mean over the states (flops: between the means of their lowest and
+    # highest visits)
+    lo = sum(min(v) if isinstance(v, list) else v for v in per.values()) / len(per)
+    hi = sum(max(v) if isinstance(v, list) else v for v in per.values()) / len(per)
+    cmp.value("cell_leakage_power", float(cell.attrs["cell_leakage_power"]) * 1e-9,
+              (lo + hi) / 2, LEAK_FLOOR, lo, hi)
 
 
 def compare_flop(cmp, cell, c, m, cond):

@@ -85,10 +85,10 @@ Build output goes to `build/` (ignored): `build/gds/<cell>.gds`, the merged
     load) points (the four corners of the grid and the pin-capacitance point), and a greedy
     cover of the states within 2% of the worst there, for every output and table, is
     simulated on the whole grid (`char/comb.py` `select_states`; e.g. cmp42_1 X1: 6 of 16
-    states).  Against every state on the whole grid (cmp42_1 X1-CIN at tt), the tables stay
-    within 2.1% of the worst state; with the previous single greedy cover of the
-    (output, sense) pairs they were up to 50% below it.  The run prints the states per
-    input.
+    states).  Measured once against every state on the whole grid (cmp42_1 X1-CIN at tt),
+    the tables stay within 2.1% of the worst state; with the previous single greedy cover
+    of the (output, sense) pairs they were up to 50% below it.  The run prints the states
+    per input.
   - Setup and hold are bisected independently.  Where a hold would leave a setup + hold
     window narrower than one bisection step, the hold is raised to that bound and the run
     says so: a clean `make` raises 18 hold entries (detffs_1, detffm_1 and dff_1, mostly at
@@ -133,11 +133,11 @@ Build output goes to `build/` (ignored): `build/gds/<cell>.gds`, the merged
   The check found, besides issue 13's states: the setup/hold/pulse-width runs had left Q
   at the deck's 1 fF instead of the 0.5 fF x drive meant (dff_1's pulse-width reference
   delay 219 instead of 205 ps at ss); flop pin capacitance and leakage (above).
-  Measurements are kept per cell and corner in
-  `build/signoff/<cell>/libcheck/` while the netlist and the benches are unchanged, so the
-  damaged copies of `tests/test_libcheck.py` (setup halved, pin capacitance halved, holds
-  50 ps early, pulse widths, cell_rise, internal power and leakage halved) cost no simulation.  The two
-  cases of issues 13 and 14 are `tests/fixtures/c-r1-states` and `tests/fixtures/c-r1-entries`.
+  Measurements are kept per cell and corner in `build/signoff/<cell>/libcheck/` while the
+  netlist and the benches are unchanged, so the damaged copies of `tests/test_libcheck.py`
+  (setup halved, pin capacitance halved, holds 50 ps early, pulse widths, cell_rise,
+  internal power and leakage halved) cost no simulation.  The two cases of issues 13 and
+  14 are `tests/fixtures/c-r1-states` and `tests/fixtures/c-r1-entries`.
 - `views/sky130_cl7.v`: behavioural models, written from the Liberty just characterized; `specify` paths per Liberty arc with
   (rise, fall) delays ff:tt:ss at 0.08 ns / 6 fF x drive, and `$setuphold` on every
   capturing edge.  Icarus simulates the path delays with `-gspecify` but ignores timing checks.
