@@ -10,7 +10,7 @@ balance) and writes <out-dir>/<library name>.lib per corner.
 Cells default to cells/library.py built(); each needs its R+C netlist
 (python3 -m signoff.pex <cell>) and GDS (area = GDS width x row height).
 Decks run in parallel (concurrent.futures threads, one ngspice each; N
-defaults to the number of cores); deck files and logs go to
+defaults to the cores this process may use); deck files and logs go to
 build/char/<corner>/<cell>/.  One progress line per cell and step (with
 its ngspice CPU time).  A cell whose characterization fails is reported,
 left out of the file and named in its header, and the run exits 1.
@@ -143,7 +143,7 @@ def characterize_corners(cells, corners, jobs=None, log=_say):
     # biggest decks first, for a better load balance
     todo.sort(key=lambda j: -weight(j[1], j[2], j[4]))
     got = {}
-    with cf.ThreadPoolExecutor(jobs or os.cpu_count()) as ex:
+    with cf.ThreadPoolExecutor(jobs or len(os.sched_getaffinity(0))) as ex:
         futs = {ex.submit(_timed, fn, a): (corner, s, k) for corner, s, k, fn, a in todo}
         for fu in cf.as_completed(futs):
             corner, s, k = futs[fu]

@@ -414,7 +414,7 @@ def check(libfile, cells=None, jobs=None, log=None):
     if not shorts:
         return errs + [f"{libfile}: no cell to check"], []
     rows = []
-    with cf.ThreadPoolExecutor(jobs or os.cpu_count()) as ex:
+    with cf.ThreadPoolExecutor(jobs or len(os.sched_getaffinity(0))) as ex:
         futs = {ex.submit(measured, s, cond): s for s in shorts}
         for fu in cf.as_completed(futs):
             s = futs[fu]

@@ -1,7 +1,7 @@
 """Run every sign-off step on the given cells in parallel; print a summary.
 
 Per cell: contexts, then (in parallel, concurrent.futures with
-os.cpu_count() workers) drc-magic, drc-klayout, lvs, and pex followed by
+the cores this process may use) drc-magic, drc-klayout, lvs, and pex followed by
 sim.  Prints each step's progress lines, a summary table, writes
 build/signoff/summary.json, and exits 1 if any step of any cell fails.
 `all` stands for cells/library.py built() (cells with a layout script),
@@ -89,7 +89,7 @@ def main(argv=None):
         jobs["pex"] = lambda: pex._one(n, None)
         return jobs
 
-    workers = os.cpu_count() or 1
+    workers = len(os.sched_getaffinity(0))
     with cf.ThreadPoolExecutor(workers) as ex:
         ctx_f = {ex.submit(pipeline_ctx, n): n for n in full}
         step_f = {}
