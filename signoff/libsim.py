@@ -30,7 +30,7 @@ from cells import library
 from signoff import common, pex
 from signoff.common import SignoffError
 
-SETTLE = 3e-9                 # window after a ramp: SETTLE + SETTLE_PER_FF * load/drive,
+SETTLE = 2e-9                 # window after a ramp: SETTLE + SETTLE_PER_FF * load/drive,
 SETTLE_PER_FF = 0.15e-9       # twice that below 1.7 V (the slow corner)
 TMAX_DIV = 10                 # maximum time step: a ramp / TMAX_DIV, at most TMAX
 TMAX = 20e-12

@@ -38,7 +38,7 @@ SLOT_SETTLE = 1.5e-9          # half slot after a clock ramp: ramps + this + 0.1
 SLOT_PER_FF = 0.1e-9          # x2 below 1.7 V
 SEARCH_SETTLE = 0.8e-9        # the same in the setup/hold trials
 SEARCH_ROUNDS = 20
-SEARCH_RES = 1e-12
+SEARCH_RES = 2e-12
 TRIAL_RAMP = 0.5e-9            # trials: the maximum time step of a ramp this long
 PUSHOUT = 1.1
 Q_END = 0.10                  # Q at the end of a trial within 10% of VDD
@@ -215,9 +215,9 @@ def pulse_width(short, cond, level, clk_slew, load):
 
     def tref(w):
         return t1 + w if closing else t1
-    lo, hi = cr * 1.2, 2 * half
+    lo, hi = cr * 1.2, half
     return _search(b, f"mpw_{level}", clk, lambda w: dwave, tref, 1, lo, hi,
-                   t_p + 3 * half + hi, load, lo_may_pass=True)
+                   t1 + hi + half, load, lo_may_pass=True)
 
 
 def _search(b, tag, clk_fn, d_fn, tref_fn, want, lo, hi, tstop, load, lo_may_pass=False):

@@ -32,10 +32,14 @@ FLOPS = [c for c in library.built() if library.CELLS[c]["kind"] == "flop"]
 INPUT_CELLS = [c for c in library.built() if library.CELLS[c]["inputs"]]
 
 
+# the tests of a corner run in one pytest worker (its measurement is made
+# there once and kept)
+CORNERS = [pytest.param(c, marks=pytest.mark.xdist_group(f"libcheck_{c}")) for c in sorted(LIBS)]
+
+
 def check(path, cells=None):
     os.chdir(ROOT)
-    errs, rows = libcheck.check(str(path), cells)
-    return errs, rows
+    return libcheck.check(str(path), cells)
 
 
 def _scale_values(block, k):
@@ -108,7 +112,7 @@ def halve_leakage(text, short):
         lambda m: f"{m.group(1)} : {float(m.group(2)) / 2:.5f};", b))
 
 
-@pytest.mark.parametrize("corner", sorted(LIBS))
+@pytest.mark.parametrize("corner", CORNERS)
 def test_regenerated_files_pass(corner):
     """Every entry type of every cell within the check's tolerances."""
     errs, rows = check(built_lib(corner))
@@ -135,7 +139,7 @@ CELL_DAMAGES = {
 }
 
 
-@pytest.mark.parametrize("corner", sorted(LIBS))
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("damage", sorted(DAMAGES) + sorted(CELL_DAMAGES))
 def test_damaged_file_fails(corner, damage, tmp_path):
     """The check names every damaged cell, in an entry of the damaged kind."""
@@ -163,7 +167,7 @@ def _case(name):
         return json.load(f)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", [c for c in CORNERS if c.values[0] in ("tt", "ss")])
 def test_case_states(corner):
     """c-r1-states: every listed side-input state of each arc simulated with
     the case's stimulus; the table at the case's point is at or above 0.9 x
