@@ -209,7 +209,8 @@ def _groups(cell):
     tim, pw = {}, {}
     for p in cell.find("pin"):
         for t in p.find("timing"):
-            tim[(t.attrs["related_pin"], p.args[0], t.attrs.get("timing_type", "combinational"))] = t
+            tt = t.attrs.get("timing_type", "combinational")
+            tim[(t.attrs["related_pin"], p.args[0], tt)] = t
         for g in p.find("internal_power"):
             pw[(g.attrs.get("related_pin", ""), p.args[0])] = g
     return tim, pw

@@ -32,7 +32,7 @@ flop_leakage(): CLK and D walked through every (CLK, D) state with Q low
   history).
 """
 from signoff.common import SignoffError
-from signoff.libsim import Bench, fmt
+from signoff.libsim import LEAK_OPTIONS, Bench, fmt
 
 SLOT_SETTLE = 1.5e-9          # half slot after a clock ramp: ramps + this + 0.1 ns/fF,
 SLOT_PER_FF = 0.1e-9          # x2 below 1.7 V
@@ -68,7 +68,8 @@ class FlopBench(Bench):
     def __init__(self, short, cond):
         super().__init__(short, cond)
         c = self.c
-        if c["kind"] != "flop" or sorted(c["inputs"]) != ["CLK", "D"] or list(c["outputs"]) != ["Q"]:
+        if (c["kind"] != "flop" or sorted(c["inputs"]) != ["CLK", "D"]
+                or list(c["outputs"]) != ["Q"]):
             raise SignoffError(f"{c['name']}: not a D/CLK/Q flip-flop")
         self.both = c.get("edge") == "both"
         self.ck, self.d, self.q = self.node("CLK"), self.node("D"), self.node("Q")
@@ -321,7 +322,7 @@ def flop_leakage(short, cond):
             ck = c1
         held.append((c1, d1, q))
     tstop = 0.2e-6 + len(walk) * LEAK_HOLD
-    lines = b.head("leakage", ".option gmin=1e-15 abstol=1e-15 reltol=1e-4") + b.sources()
+    lines = b.head("leakage", LEAK_OPTIONS) + b.sources()
     lines += [f"alter @v_clk[pwl] = [ {b.pwl(cpts)} ]", f"alter @v_d[pwl] = [ {b.pwl(dpts)} ]",
               f"tran 10p {fmt(tstop)} 0 20n",
               f"let pw = {fmt(vdd)} * i(vdd) + v({b.ck}) * i(v_clk) + v({b.d}) * i(v_d)"]
