@@ -124,7 +124,7 @@ Build output goes to `build/` (ignored): `build/gds/<cell>.gds`, the merged
     state;
   - flops: clock-to-Q and Q/CLK internal power per edge type, D and CLK capacitance,
     setup and hold of every edge type and D direction at 0.03 ns / 0.03 ns and the
-    minimum pulse widths at 0.01 ns (own search, 1 ps; within 3% or 10 ps; a raised hold
+    minimum pulse widths at 0.01 ns (own search, to 2 ps; within 3% or 10 ps; a raised hold
     may stand up to minus the smaller setup);
   - leakage of every `when` state (combinational: DC operating point, within 10% or 10 fW;
     flops: within 10% of the range over the visits of that state, which spans up to 2x, so
