@@ -13,8 +13,10 @@ pull-ups.  Cell names are `sky130_cl7__<function>_<drive>`.
     make test    # sign-off loop on every cell (Magic + KLayout DRC in three
                  # contexts, netgen LVS, R+C extraction + ngspice at tt/ss/ff), then pytest
 
-`.ci/run` runs `make test` (about 46 minutes on 2 cores; breakdown in `reports/ci_time.md`,
-written by `.ci/time_report.py` from a run's log).  The machine needs the tools under `$PDK_ROOT`
+`.ci/run` runs `make test`: 1580 s in the project's CI; 53 minutes pinned to 2 cores of one
+host here and 90 minutes on a 1.8x slower one, over the 60-minute budget, the Liberty step
+(issue 13's state screening) the largest part (breakdown in `reports/ci_time.md`, written by
+`.ci/time_report.py` from a run's log).  The machine needs the tools under `$PDK_ROOT`
 (sky130A) and on PATH: magic, netgen, klayout, ngspice.  Everything else is
 installed by `make` into `.venv`.
 
