@@ -24,7 +24,8 @@ LIBS = {k: f"views/{v['libname']}.lib" for k, v in CORNERS.items()}
 
 
 class VerilogError(Exception):
-    pass
+    """Bad input; `corner` names the Liberty file when known."""
+    corner = None
 
 
 def vexpr(py):
@@ -59,6 +60,9 @@ def timing(lib, short):
                 v = max(liberty.table(lib, t.find(k)[0])[2][0][0]
                         for k in ("rise_constraint", "fall_constraint"))
                 cons.setdefault(edge, {})[kind] = v
+    for edge, d in cons.items():
+        if set(d) != {"setup", "hold"}:
+            raise VerilogError(f"{c['name']}: {edge} edge has {' '.join(d)} only")
     return arcs, cons
 
 
@@ -82,15 +86,25 @@ def module(short, libs):
             L.append(f"  assign {o} = {vexpr(e)};")
     if c["kind"] not in ("logic", "flop"):
         return "\n".join(L + ["endmodule"]) + "\n"
-    tim = {k: timing(lib, short) for k, lib in libs.items()}
+    tim = {}
+    for k, lib in libs.items():
+        try:
+            tim[k] = timing(lib, short)
+        except (VerilogError, KeyError, IndexError, ValueError) as e:
+            err = VerilogError(str(e) if isinstance(e, VerilogError) else
+                               f"{c['name']}: incomplete timing ({type(e).__name__} {e})")
+            err.corner = k
+            raise err from None
 
     def tri(get):
         return f"{ps(get('ff'))}:{ps(get('tt'))}:{ps(get('ss'))}"
     L.append("  specify")
     arcs = sorted(tim["tt"][0])
     for k in ("ss", "ff"):
-        if set(arcs) != set(tim[k][0]):
-            raise VerilogError(f"{c['name']}: tt and {k} Liberty files have different arcs")
+        if set(arcs) != set(tim[k][0]) or set(tim["tt"][1]) != set(tim[k][1]):
+            err = VerilogError(f"{c['name']}: tt and {k} Liberty files have different arcs")
+            err.corner = k
+            raise err
     for a in arcs:
         rel, pin, tt = a
         r = tri(lambda k: tim[k][0][a]["cell_rise"])
@@ -119,8 +133,8 @@ def main(argv):
     ap.add_argument("cells", nargs="+")
     a = ap.parse_args(argv)
     from char import liberty
-    libs = {}
-    for k, path in (("tt", a.lib_tt), ("ss", a.lib_ss), ("ff", a.lib_ff)):
+    libs, paths = {}, {"tt": a.lib_tt, "ss": a.lib_ss, "ff": a.lib_ff}
+    for k, path in paths.items():
         try:
             libs[k] = liberty.read(path)
         except (OSError, ValueError, IndexError) as e:
@@ -134,7 +148,8 @@ def main(argv):
                 "// $setuphold limits ff:tt:ss from the same Liberty files\n\n"
                 + "\n".join(module(c, libs) for c in a.cells))
     except (library.UnknownCell, VerilogError) as e:
-        print(f"error: {e}", file=sys.stderr)
+        where = paths.get(getattr(e, "corner", None))
+        print(f"error: {where + ': ' if where else ''}{e}", file=sys.stderr)
         return 2
     os.makedirs(os.path.dirname(a.out) or ".", exist_ok=True)
     with open(a.out, "w") as f:
