@@ -142,7 +142,28 @@ Build output goes to `build/` (ignored): `build/gds/<cell>.gds`, the merged
   14 are `tests/fixtures/c-r1-states` and `tests/fixtures/c-r1-entries`.
 - `views/sky130_cl7.v`: behavioural models, written from the Liberty just characterized; `specify` paths per Liberty arc with
   (rise, fall) delays ff:tt:ss at 0.08 ns / 6 fF x drive, and `$setuphold` on every
-  capturing edge.  Icarus simulates the path delays with `-gspecify` but ignores timing checks.
+  capturing edge, each limit the larger of the Liberty `rise_constraint` and `fall_constraint`
+  at 0.03 ns / 0.03 ns (a check must hold for either direction of D).  Icarus simulates the
+  path delays with `-gspecify` but ignores timing checks.  `tests/test_verilog.py` derives
+  every specify delay and `$setuphold` limit from the Liberty text with a reader of its own
+  (`tests/verilog_ref.py`, not the writer's code) and checks every max or min the writers
+  take (the larger constraint, ff:tt:ss order, the interpolation's clamp, the datasheet's
+  nearest point) on unequal inputs in both orders; the issue-19 case is
+  `tests/fixtures/c-r2-setuphold-max`.
+
+## Checks of the sign-off itself
+
+- LVS (`tests/test_lvs_damage.py`): on inv_1, inv_2, nand2_1 and dff_1, an nMOS W or L in
+  the CDL 1.5x the kit's netgen tolerance off (read from `sky130A_setup.tcl`, 1%) must
+  fail as a property error and 0.5x must match; two ports swapped on the `.subckt` line
+  must fail; the widest gate narrowed in a copy of the layout by more than the tolerance
+  (same extracted topology, one device's W changed) must fail as a property error.
+- MAC constraints (`flow/mac/sdc_check.py`, run by `tests/test_sdc.py`): both SDC files
+  parsed command by command; hd's clock period x 2 must equal cl7's (5 and 10 ns, the
+  mission's doubled clock) and every other value (input/output delays, load) be equal,
+  the flows' make variables, RC and routing settings and Liberty-level limits the same
+  or different only for a stated, checked reason (each library's own cells and files).
+  A changed value in one file, a missing or unparsable SDC fail.
 
 ## Packages
 
