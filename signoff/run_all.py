@@ -1,8 +1,9 @@
 """Run every sign-off step on the given cells in parallel; print a summary.
 
 Per cell: contexts, then (in parallel, concurrent.futures with
-the cores this process may use) drc-magic, drc-klayout, lvs, and pex followed by
-sim.  Prints each step's progress lines, a summary table, writes
+the cores this process may use) drc-magic, lvs, and pex followed by
+sim; drc-klayout runs once on the contexts of every cell
+(drc_klayout.check_many) when they are all built.  Prints each step's progress lines, a summary table, writes
 build/signoff/summary.json, and exits 1 if any step of any cell fails.
 `all` stands for cells/library.py built() (cells with a layout script),
 or every cell when the library has no built().
@@ -84,10 +85,25 @@ def main(argv=None):
         jobs = {}
         if ctx_ok:
             jobs["drc-magic"] = lambda: drc_magic._one(n, None, build=False)
-            jobs["drc-klayout"] = lambda: drc_klayout._one(n, None, build=False)
         jobs["lvs"] = lambda: lvs._one(n, None)
         jobs["pex"] = lambda: pex._one(n, None)
         return jobs
+
+    def klayout_all(ns):
+        """{name: (ok, lines, s)} of one KLayout deck run on every context."""
+        t0 = time.time()
+        try:
+            res = drc_klayout.check_many(ns, build=False)
+        except Exception as e:  # never a traceback
+            msg = str(e) if isinstance(e, SignoffError) else f"internal error {type(e).__name__}: {e}"
+            common.emit(f"[drc-klayout] FAIL: {msg}", err=True)
+            return {n: (False, [f"[drc-klayout] {n} FAIL: {msg}"], time.time() - t0) for n in ns}
+        out = {}
+        for n in ns:
+            common.collect_start()
+            ok = drc_klayout.report(n, res[n])
+            out[n] = (ok, common.collect_stop(), (time.time() - t0) / len(ns))
+        return out
 
     workers = len(os.sched_getaffinity(0))
     with cf.ThreadPoolExecutor(workers) as ex:
@@ -98,11 +114,18 @@ def main(argv=None):
             results[n] = {"contexts": f.result()}
             for step, fn in after_ctx(n, results[n]["contexts"][0]).items():
                 step_f[ex.submit(_step, step, fn, n)] = (n, step)
+        ctx_ok = [n for n in full if results[n]["contexts"][0]]
+        if ctx_ok:
+            step_f[ex.submit(klayout_all, ctx_ok)] = (None, "drc-klayout")
         pending = set(step_f)
         while pending:
             done, pending = cf.wait(pending, return_when=cf.FIRST_COMPLETED)
             for f in done:
                 n, step = step_f[f]
+                if n is None:                   # the KLayout run of every cell
+                    for m, r in f.result().items():
+                        results[m][step] = r
+                    continue
                 results[n][step] = f.result()
                 if step == "pex":
                     if results[n]["pex"][0] or common.cell(n)["kind"] == "tap":

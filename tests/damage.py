@@ -275,19 +275,25 @@ import sys
 from signoff import common, contexts, drc_klayout
 name, ctx = sys.argv[1:3]
 try:
-    contexts.build(name)
-    n, rules = drc_klayout._run(common.out_dir(name), ctx)
+    res = drc_klayout.check_many(["tap_1", name])   # the damaged cell second
 except common.SignoffError as e:
     print(f"FAIL: {e}")
     sys.exit(1)
+bad = {c: n for c, (n, _) in res["tap_1"].items() if n}
+if bad:
+    print(f"FAIL: the clean tap_1 run beside it got errors {bad}")
+    sys.exit(3)
+n, rules = res[name][ctx]
 print(f"[drc-klayout] {name} {ctx}: {n} errors " + " ".join(sorted(rules)))
 sys.exit(1 if n else 0)
 """
 
 
 def klayout_drc_one(root, short, ctx="tap_row"):
-    """The KLayout sign-off deck on one placement context (signoff.drc_klayout
-    runs all of them; one is enough to see a damage inside the cell)."""
+    """The KLayout sign-off run (signoff.drc_klayout.check_many, as the
+    sign-off loop runs it) on the contexts of `short` beside the clean tap
+    cell's: the result of one context of `short` (one is enough to see a
+    damage inside the cell), and none of it charged to the tap cell."""
     env = dict(os.environ, PYTHONPATH=ROOT)
     return subprocess.run([sys.executable, "-c", KLAYOUT_ONE, short, ctx], cwd=root,
                           env=env, capture_output=True, text=True, timeout=1800)
