@@ -4,6 +4,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PY := .venv/bin/python
 NPROC := $(shell nproc)
+# independent targets (cells, netlists, views, reports) build side by side
+MAKEFLAGS += -j$(NPROC)
 LIB := sky130_cl7
 CELLS := $(shell python3 -c "import sys; sys.path.insert(0,'.'); from cells.library import built; print(' '.join(built()))")
 INPUT_CELLS := $(shell python3 -c "import sys; sys.path.insert(0,'.'); from cells.library import built, CELLS; print(' '.join(c for c in built() if CELLS[c]['inputs']))")
@@ -79,14 +81,18 @@ signoff: cells
 	@$(PY) -m signoff.run_all $(CELLS)
 
 ## test: sign-off loop, then the unit and damage tests, the every-cell block,
-## and one utilization (65 %) of the MAC routed, simulated and signed off
+## and one utilization (65 %) of the MAC routed, simulated and signed off.
+## The block and the MAC point run side by side (OpenROAD keeps ~1.3 cores
+## busy), on the platform made first (flow.platform rewrites a file only
+## when it changes, through a rename)
 test: all
 	@$(call timed,signoff,$(PY) -m signoff.run_all $(CELLS))
 	@$(call timed,lef-check,$(PY) -m views.lef_check build/views/$(LIB).lef)
 	@$(call timed,kit-xor,$(PY) -m signoff.kit_xor $(CELLS))
 	@$(call timed,pytest,OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive $(PY) -m pytest -q -n $(NPROC) --dist loadgroup -m "not block and not mac" tests)
-	@$(call timed,block,BLOCK_NUM_CORES=2 $(PY) -m pytest -q -m block tests/test_block.py)
-	@$(call timed,mac-point,$(PY) -m pytest -q -m mac tests/test_mac.py)
+	@$(PY) -m flow.platform build/platform/$(LIB)
+	@$(call timed,block+mac-point,BLOCK_NUM_CORES=2 $(PY) -m pytest -q -p no:cacheprovider -m block tests/test_block.py & b=$$!; \
+	  $(PY) -m pytest -q -p no:cacheprovider -m mac tests/test_mac.py; m=$$?; wait $$b; k=$$?; [ $$m = 0 ] && [ $$k = 0 ])
 
 ## datasheets: one page + picture per cell in docs/datasheets/ from the committed Liberty
 ## files and the GDS; `make test` checks the committed pages equal the regenerated ones

@@ -23,6 +23,23 @@ def need(path):
     return path
 
 
+def put(dst, src=None, text=None):
+    """Write `dst` (a copy of `src`, or `text`) only when its content
+    changes, through a temporary file and a rename: a flow reading the
+    platform meanwhile (the block and the MAC run side by side) never sees
+    a file missing or half written."""
+    if os.path.isdir(dst):
+        dst = os.path.join(dst, os.path.basename(src))
+    data = open(src, "rb").read() if text is None else text.encode()
+    if os.path.isfile(dst) and open(dst, "rb").read() == data:
+        return
+    with open(dst + ".tmp", "wb") as f:
+        f.write(data)
+    if src:
+        shutil.copymode(src, dst + ".tmp")
+    os.replace(dst + ".tmp", dst)
+
+
 def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m flow.platform OUT_DIR", file=sys.stderr)
@@ -33,10 +50,10 @@ def main(argv):
         for sub in ("lef", "lib", "gds"):
             os.makedirs(os.path.join(out, sub), exist_ok=True)
         for f in glob.glob(os.path.join(ROOT, "platform", "sky130_cl7", "*")):
-            shutil.copy(f, out)
-        shutil.copy(need(os.path.join(ROOT, "build/views/sky130_cl7_full.tlef")),
-                    os.path.join(out, "lef", "sky130_cl7_tech.tlef"))
-        shutil.copy(need(os.path.join(ROOT, "build/views/sky130_cl7.lef")), os.path.join(out, "lef"))
+            put(out, f)
+        put(os.path.join(out, "lef", "sky130_cl7_tech.tlef"),
+            need(os.path.join(ROOT, "build/views/sky130_cl7_full.tlef")))
+        put(os.path.join(out, "lef"), need(os.path.join(ROOT, "build/views/sky130_cl7.lef")))
         # committed Liberty (views/) if there is one, else the built one
         libs = (glob.glob(os.path.join(ROOT, "views", "sky130_cl7__*.lib"))
                 or glob.glob(os.path.join(ROOT, "build", "views", "sky130_cl7__*.lib")))
@@ -44,10 +61,11 @@ def main(argv):
             raise FileNotFoundError(f"{ROOT}/views/sky130_cl7__*.lib, build/views/sky130_cl7__*.lib:"
                                     " no Liberty file")
         for old in glob.glob(os.path.join(out, "lib", "*.lib")):
-            os.remove(old)
+            if os.path.basename(old) not in {os.path.basename(x) for x in libs}:
+                os.remove(old)
         for lib in libs:
-            shutil.copy(lib, os.path.join(out, "lib"))
-        shutil.copy(need(os.path.join(ROOT, "build/gds/sky130_cl7.gds")), os.path.join(out, "gds"))
+            put(os.path.join(out, "lib"), lib)
+        put(os.path.join(out, "gds"), need(os.path.join(ROOT, "build/gds/sky130_cl7.gds")))
         lyt = open(need(os.path.join(hd, "sky130hd.lyt"))).read()
         lyt = lyt.replace("sky130hd.lyp", "sky130_cl7.lyp")
         lyt = re.sub(r"<base-path>.*?</base-path>", f"<base-path>{os.path.abspath(out)}</base-path>", lyt)
@@ -56,10 +74,10 @@ def main(argv):
                          f"<map-file>{os.path.abspath(out)}/sky130_cl7.map</map-file>", lyt)
         if n != 1:
             raise FileNotFoundError(f"{hd}/sky130hd.lyt: no <map-file> element to set")
-        open(os.path.join(out, "sky130_cl7.lyt"), "w").write(lyt)
-        shutil.copy(need(os.path.join(hd, "sky130hd.lyp")), os.path.join(out, "sky130_cl7.lyp"))
+        put(os.path.join(out, "sky130_cl7.lyt"), text=lyt)
+        put(os.path.join(out, "sky130_cl7.lyp"), need(os.path.join(hd, "sky130hd.lyp")))
         # OpenRCX rules of the kit's metal stack (the same back end as hd)
-        shutil.copy(need(os.path.join(hd, "rcx_patterns.rules")), os.path.join(out, "rcx_patterns.rules"))
+        put(os.path.join(out, "rcx_patterns.rules"), need(os.path.join(hd, "rcx_patterns.rules")))
     except (FileNotFoundError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
