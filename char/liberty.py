@@ -220,6 +220,14 @@ def _cell(r):
     return "".join(out)
 
 
+def q_power(c2q):
+    """Q's internal power tables: per point the largest over the clock edge
+    types (Liberty gives a flop one CLK->Q internal_power group)."""
+    return {k: [[max(t[k][a][b] for t in c2q.values()) for b in range(len(row))]
+                for a, row in enumerate(next(iter(c2q.values()))[k])]
+            for k in ("rise_power", "fall_power")}
+
+
 def _flop_pins(r, d):
     c = r["cell"]
     both = c.get("edge") == "both"
@@ -266,9 +274,7 @@ def _flop_pins(r, d):
         q += (f"      timing () {{\n        related_pin : \"CLK\";\n"
               f"        timing_sense : non_unate;\n        timing_type : {edge};\n"
               + _arc_tables(8, t, d, cidx) + "      }\n")
-    pw = {k: [[max(r["c2q"][e][k][a][b] for e in r["c2q"]) for b in range(7)] for a in range(7)]
-          for k in ("rise_power", "fall_power")}
-    q += _power(6, "CLK", pw, d, cidx)
+    q += _power(6, "CLK", q_power(r["c2q"]), d, cidx)
     return s + q + "    }\n"
 
 
