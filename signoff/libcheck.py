@@ -14,16 +14,23 @@ temperature and thresholds the file states) and compared:
     by the outputs that switch, as the file's header states);
   pin capacitance, at C_POINT: every input, every state; rise and fall
     within TOL of the largest input charge / VDD, capacitance of their mean;
+  timing_sense of every arc against the simulated response: per
+    sensitizing state, the rising input moves the output (its level before
+    the edge and at the window's end) up (positive) or down (negative);
+    all up positive_unate, all down negative_unate, both non_unate (flops:
+    Q's levels at the clock edges of the arc's type);
   leakage_power of every `when` state within TOL (or LEAK_FLOOR) of its DC
     operating point, cell_leakage_power of the mean over the states;
   flops: clock-to-Q tables per edge type and Q internal power at T_POINT;
     CLK internal power against the energy of the edges of that type that
     leave Q alone, D capacitance and CLK capacitance (the largest over the
     clock edges of that direction) at C_POINT; setup and hold of every
-    edge type and D direction at K_POINT and the clock's min_pulse_width
+    edge type and D direction at K_POINT and off the tables' diagonal
+    (clock transition K_OFF, the last index, or the cell's clk_max_slew
+    below it; D transition K_POINT), the clock's min_pulse_width
     high and low at M_POINT within CONSTR_ABS or CONSTR_TOL (a hold may
-    stand above the measured one up to minus the smaller setup: the window
-    rule of the header); leakage per (CLK, D) within TOL of the
+    stand above the measured one up to minus the smaller setup at the same
+    point: the window rule of the header); leakage per (CLK, D) within TOL of the
     range over its visits in libsim_flop.flop_leakage (Q low and high,
     several histories).
 A measurement of a cell is kept in build/signoff/<cell>/libcheck/<corner>/
@@ -46,10 +53,13 @@ from cells import library
 from char import liberty
 from signoff import common, libsim, libsim_flop, pex
 from signoff.common import SignoffError
+from signoff.libsim import SETTLED
 
 T_POINT = (0.27e-9, 9.0)      # (transition s, load fF x drive): timing and power
 C_POINT = (0.18e-9, 0.5)      # pin capacitance
 K_POINT = (0.03e-9, 0.5)      # setup/hold: clock and D transition, Q load fF x drive
+K_OFF = 1.5e-9                # setup/hold off the diagonal: clock transition (last index;
+                              # with D at 1.5 ns the pushout is too flat to search at 20 ps steps)
 M_POINT = (0.01e-9, 0.5)      # min_pulse_width: clock transition, Q load
 TOL = 0.10
 E_FLOOR = 0.02                # energies: of the cell's largest energy at the point
@@ -57,6 +67,9 @@ LEAK_FLOOR = 1e-14            # W: the last digit the files write (1e-5 nW)
 CONSTR_ABS = 10e-12           # setup/hold: within 10 ps or 3%
 CONSTR_TOL = 0.03
 KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+UNATE = {frozenset({1}): "positive_unate", frozenset({-1}): "negative_unate",
+         frozenset({1, -1}): "non_unate"}
+SENSE_CODE = {"negative_unate": -1, "non_unate": 0, "positive_unate": 1}
 
 
 # ------------------------------------------------------------ conditions
@@ -90,6 +103,11 @@ def point(p, short):
     return p[0], p[1] * 1e-15 * libsim.drive(short)
 
 
+def k_off(short):
+    """Clock transition (s) of the off-diagonal setup/hold point."""
+    return min(K_OFF, library.get(short).get("clk_max_slew", 1e9) * 1e-9)
+
+
 # ------------------------------------------------------------ measurement
 def measure(short, cond):
     """JSON-able measurement of one cell (see the module text)."""
@@ -97,22 +115,25 @@ def measure(short, cond):
     if c["kind"] == "logic":
         t = libsim.comb_point(short, cond, [point(T_POINT, short), point(C_POINT, short)])
         rows = [[i, list(st), p, edge, r["energy"], r["charge"],
-                 [[o, d, dl, tr] for o, (d, dl, tr) in sorted(r["out"].items())]]
+                 [[o, d, dl, tr] for o, (d, dl, tr) in sorted(r["out"].items())],
+                 [[o, *v] for o, v in sorted(r["levels"].items())]]
                 for (i, st, p, edge), r in sorted(t.items())]
         leak = libsim.comb_leakage(short, cond)
         return {"edges": rows, "leakage": [[list(k), v] for k, v in sorted(leak.items())]}
     if c["kind"] == "flop":
         t = libsim_flop.flop_point(short, cond, [point(T_POINT, short), point(C_POINT, short)])
         rows = [[p, k, r["edge"], r["q"][0], r["q"][1], r["energy"], r["clk_charge"], r["d"],
-                 r.get("delay"), r.get("transition")] for (p, k), r in sorted(t.items())]
+                 r.get("delay"), r.get("transition"), *r["levels"]]
+                for (p, k), r in sorted(t.items())]
         both = c.get("edge") == "both"
         cons = []
-        for kind in ("setup", "hold"):
-            for edge in ("R", "F") if both else ("R",):
-                for ddir in ("rise", "fall"):
-                    x, dref = libsim_flop.search(short, cond, kind, edge, ddir, K_POINT[0],
-                                                 K_POINT[0], point(K_POINT, short)[1])
-                    cons.append([kind, edge, ddir, x, dref])
+        for cs in (K_POINT[0], k_off(short)):          # clock transition
+            for kind in ("setup", "hold"):
+                for edge in ("R", "F") if both else ("R",):
+                    for ddir in ("rise", "fall"):
+                        x, dref = libsim_flop.search(short, cond, kind, edge, ddir, cs,
+                                                     K_POINT[0], point(K_POINT, short)[1])
+                        cons.append([kind, edge, ddir, x, dref, cs])
         mpw = [[lv, *libsim_flop.pulse_width(short, cond, lv, *point(M_POINT, short))]
                for lv in ("high", "low")]
         leak = libsim_flop.flop_leakage(short, cond)
@@ -129,7 +150,7 @@ def measure(short, cond):
 def _digest(short, cond):
     """Of what a measurement depends on: the netlist, the benches, measure()
     and the points (not the comparison: it reuses a measurement)."""
-    h = hashlib.sha256(json.dumps([cond, T_POINT, C_POINT, K_POINT, M_POINT],
+    h = hashlib.sha256(json.dumps([cond, T_POINT, C_POINT, K_POINT, k_off(short), M_POINT],
                                   sort_keys=True).encode())
     h.update(inspect.getsource(measure).encode())
     for f in (pex.rc_path(short), libsim.__file__, libsim_flop.__file__):
@@ -176,6 +197,23 @@ def _state(when, inputs):
     return tuple(vals[i] for i in inputs)
 
 
+def _level(v, vdd):
+    """1 or 0 for a voltage within SETTLED of a rail, else None."""
+    if v is None or SETTLED * vdd < v < (1 - SETTLED) * vdd:
+        return None
+    return 1 if v > vdd / 2 else 0
+
+
+def _dirs(cmp, what, levels, vdd, dirs):
+    """Add +1 (rose) or -1 (fell) of the (V before, V after) of an edge to
+    the set `dirs`; an undecided level is a problem."""
+    a, b = (_level(v, vdd) for v in levels)
+    if a is None or b is None:
+        cmp.errs.append(f"{cmp.short} {what}: output level undecided {levels} V")
+    elif a != b:
+        dirs.add(b - a)
+
+
 def _interp1(i1, vals, x):
     k = max(0, min(len(i1) - 2, sum(1 for a in i1 if a <= x) - 1))
     u = (x - i1[k]) / (i1[k + 1] - i1[k])
@@ -187,6 +225,7 @@ class Compare:
 
     def __init__(self, lib, short):
         self.lib, self.short, self.errs, self.rows = lib, short, [], []
+        self.ref = {}               # what: the measured [lo, hi] its limits widen
 
     def value(self, what, table, meas, floor=0.0, lo=None, hi=None, tol=TOL):
         """table within tol (or floor) of meas, or of [lo, hi] when given;
@@ -195,9 +234,24 @@ class Compare:
         hi = meas if hi is None else hi
         low, high = lo - max(tol * abs(lo), floor), hi + max(tol * abs(hi), floor)
         self.rows.append((self.short, what, table, meas, low, high))
+        self.ref[what] = (lo, hi)
         if table < low or table > high:
             rng = f"{meas:.5g}" if lo == hi else f"{lo:.5g} .. {hi:.5g}"
             self.errs.append(f"{self.short} {what}: file {table:.5g}, measured {rng}")
+
+    def sense(self, what, got, dirs):
+        """The file's timing_sense `got` against the measured output
+        directions `dirs` (+1, -1) of a rising input; a row of codes
+        (negative -1, non 0, positive_unate 1)."""
+        want = UNATE.get(frozenset(dirs or ()))
+        if want is None or got not in SENSE_CODE:
+            self.errs.append(f"{self.short} {what} timing_sense: file {got}, measured "
+                             f"{want or 'no switching'}")
+            return
+        w = SENSE_CODE[want]
+        self.rows.append((self.short, f"{what} timing_sense", SENSE_CODE[got], w, w, w))
+        if got != want:
+            self.errs.append(f"{self.short} {what} timing_sense: file {got}, measured {want}")
 
     def table(self, group, x, y):
         i1, i2, vals = liberty.table(self.lib, group)
@@ -228,8 +282,12 @@ def compare_logic(cmp, cell, c, m, cond):
     t_slew, t_load = point(T_POINT, cmp.short)
     x, y = t_slew * 1e9, t_load * 1e12
     tim, pw = _groups(cell)
-    worst, energy, caps = {}, {}, {}
-    for i, st, p, edge, e, q, outs in m["edges"]:
+    worst, energy, caps, sense = {}, {}, {}, {}
+    for i, st, p, edge, e, q, outs, levels in m["edges"]:
+        if edge == "rise":            # where the rising input moves each output
+            for o, *v in levels:
+                d = sense.setdefault((i, o), set())
+                _dirs(cmp, f"{i}->{o} state {st}", v, vdd, d)
         if p == 1:
             k = (i, edge)
             caps[k] = max(caps.get(k, 0.0), q / vdd)
@@ -240,13 +298,15 @@ def compare_logic(cmp, cell, c, m, cond):
             for key, v in ((f"cell_{d}", dl), (f"{d}_transition", tr)):
                 worst[(i, o, key)] = max(worst.get((i, o, key), v), v)
             energy[(i, o, f"{d}_power")] = max(energy.get((i, o, f"{d}_power"), e_int), e_int)
-    arcs = {(i, o) for i, o, _ in worst}
+    sense = {k: v for k, v in sense.items() if v}
+    arcs = {(i, o) for i, o, _ in worst} | set(sense)
     have = {(r, p) for r, p, tt in tim if tt == "combinational"}
     if arcs != have:
         cmp.errs.append(f"{cmp.short}: arcs in file {sorted(have)} != switching {sorted(arcs)}")
     floor = E_FLOOR * max([abs(v) for v in energy.values()] or [0.0])
     for i, o in sorted(arcs & have):
         t = tim[(i, o, "combinational")]
+        cmp.sense(f"{i}->{o}", t.attrs.get("timing_sense"), sense.get((i, o)))
         for key in KEYS:
             g = _sub(t, key, cmp, f"{i}->{o}")
             if g is not None and (i, o, key) in worst:
@@ -306,9 +366,11 @@ def compare_flop(cmp, cell, c, m, cond):
     t_slew, t_load = point(T_POINT, cmp.short)
     x, y = t_slew * 1e9, t_load * 1e12
     tim, pw = _groups(cell)
-    meas, qpow, clkpow, clkq, dq = {}, {}, {}, {}, {}
-    for p, k, ty, q0, q1, e, cq, dch, dl, tr in m["edges"]:
+    meas, qpow, clkpow, clkq, dq, sense = {}, {}, {}, {}, {}, {}
+    for p, k, ty, q0, q1, e, cq, dch, dl, tr, *levels in m["edges"]:
         tt = "rising_edge" if ty == "R" else "falling_edge"
+        if k > 0:                     # Q's levels at the edge (the first one sets Q)
+            _dirs(cmp, f"CLK->Q edge {k}", levels, vdd, sense.setdefault(tt, set()))
         if p == 1:
             if dch:
                 dq[dch[0]] = dch[1] / vdd
@@ -329,6 +391,9 @@ def compare_flop(cmp, cell, c, m, cond):
     if have != {tt for tt, _ in meas}:
         cmp.errs.append(f"{cmp.short}: Q arcs in file {sorted(have)} != measured "
                         f"{sorted({tt for tt, _ in meas})}")
+    for tt in sorted({tt for tt, _ in meas} & have):
+        cmp.sense(f"CLK->Q {tt}", tim[("CLK", "Q", tt)].attrs.get("timing_sense"),
+                  sense.get(tt))
     for (tt, key), v in sorted(meas.items()):
         if ("CLK", "Q", tt) in tim:
             g = _sub(tim[("CLK", "Q", tt)], key, cmp, f"CLK->Q {tt}")
@@ -360,10 +425,11 @@ def compare_flop(cmp, cell, c, m, cond):
         cmp.value(f"CLK {key} (pulse width)", float(ck[0].attrs[key]) * 1e-9, w, CONSTR_ABS,
                   tol=CONSTR_TOL)
     setup = {}
-    for kind, edge, ddir, xm, dref in m["constraints"]:
+    for kind, edge, ddir, xm, dref, cs in m["constraints"]:
         if kind == "setup":
-            setup.setdefault(edge, []).append(xm)
-    for kind, edge, ddir, xm, dref in m["constraints"]:
+            setup.setdefault((edge, cs), []).append(xm)
+    k = K_POINT[0] * 1e9
+    for kind, edge, ddir, xm, dref, cs in m["constraints"]:
         tt = f"{kind}_{'rising' if edge == 'R' else 'falling'}"
         grp = tim.get(("CLK", "D", tt))
         if grp is None:
@@ -372,10 +438,10 @@ def compare_flop(cmp, cell, c, m, cond):
         t2 = _sub(grp, f"{ddir}_constraint", cmp, tt)
         if t2 is None:
             continue
-        k = K_POINT[0] * 1e9
-        hi = max(xm, -min(setup[edge])) if kind == "hold" else xm
-        cmp.value(f"{tt} {ddir}_constraint (D {ddir})", cmp.table(t2, k, k) * 1e-9, xm,
-                  CONSTR_ABS, xm, hi, CONSTR_TOL)
+        c_ns = round(cs * 1e9, 6)
+        hi = max(xm, -min(setup[(edge, cs)])) if kind == "hold" else xm
+        cmp.value(f"{tt} {ddir}_constraint (CLK {c_ns:g} ns, D {ddir} {k:g} ns)",
+                  cmp.table(t2, c_ns, k) * 1e-9, xm, CONSTR_ABS, xm, hi, CONSTR_TOL)
 
 
 def _tmpl(lib, tgroup):
@@ -439,6 +505,8 @@ def check(libfile, cells=None, jobs=None, log=None):
 
 # ------------------------------------------------------------ report
 def _kind(what):
+    if "timing_sense" in what:
+        return "timing sense"
     if "constraint" in what:
         return what.split("_")[0]
     if "pulse width" in what:
@@ -450,7 +518,8 @@ def _kind(what):
     return "clock-to-Q delay" if "CLK->Q" in what else "delay"
 
 
-UNITS = {"setup": (1e12, "ps"), "hold": (1e12, "ps"), "min pulse width": (1e12, "ps"),
+UNITS = {"timing sense": (1, "(-1, 0, 1: negative, non, positive_unate)"),
+         "setup": (1e12, "ps"), "hold": (1e12, "ps"), "min pulse width": (1e12, "ps"),
          "pin capacitance": (1e15, "fF"),
          "leakage": (1e12, "pW"), "internal power": (1e15, "fJ")}
 

@@ -16,8 +16,9 @@ comb_point(): a combinational cell at one (transition, load): per input,
   every state of the other inputs that switches an output, the input
   rising and then falling (each once every output has settled); per state
   and input edge the delay and transition of every switching output, the
-  supply energy of the edge (-VDD * integral of i(Vdd)) and the charge the
-  input source delivers.
+  supply energy of the edge (-VDD * integral of i(Vdd)), the charge the
+  input source delivers and the level of every output just before the
+  edge and at the end of its window (the check's timing_sense).
 comb_leakage(): VDD * I(Vdd) at the DC operating point of every input
   state (gmin, abstol 1e-15: the currents are pA).
 Flip-flops: signoff/libsim_flop.py.
@@ -138,7 +139,8 @@ def states(c, inp):
 
 def comb_point(short, cond, points):
     """{(input, state tuple, point index, edge "rise"|"fall"): {"energy": J,
-    "charge": C, "out": {output: (direction, delay s, transition s)}}} of a
+    "charge": C, "out": {output: (direction, delay s, transition s)},
+    "levels": {output: (V before the edge, V at the window's end)}}} of a
     combinational cell at each (transition s, load F) of `points`."""
     b = Bench(short, cond)
     c = b.c
@@ -173,11 +175,13 @@ def comb_point(short, cond, points):
                     lines += b.meas(f"q_{key}", f"integ i(v_{inp.lower()}) from={fmt(ta)} "
                                                 f"to={fmt(tb)}")
                     outs = {}
+                    for o in c["outputs"]:
+                        ko = f"{key}_{o}"
+                        lines += b.meas(f"b_{ko}", f"find v({b.node(o)}) at={fmt(ta)}")
+                        lines += b.meas(f"v_{ko}", f"find v({b.node(o)}) at={fmt(tb - 1e-12)}")
                     for o, sense in sens.items():
                         odir = "rise" if (sense > 0) == (edge == "rise") else "fall"
-                        ko = f"{key}_{o}"
-                        lines += b.edge(vin, b.node(o), ko, ta, odir, edge)
-                        lines += b.meas(f"v_{ko}", f"find v({b.node(o)}) at={fmt(tb - 1e-12)}")
+                        lines += b.edge(vin, b.node(o), f"{key}_{o}", ta, odir, edge)
                         outs[o] = odir
                     plan.append((inp, tuple(st.values()), p, edge, key, outs))
                 lines.append("destroy all")
@@ -186,7 +190,9 @@ def comb_point(short, cond, points):
             if f"e_{key}" not in got or f"q_{key}" not in got:
                 raise SignoffError(f"{short} input {inp_}: no energy/charge for {key} "
                                    f"(see {b.dir}/input_{inp_}.log)")
-            r = {"energy": -b.vdd * got[f"e_{key}"], "charge": abs(got[f"q_{key}"]), "out": {}}
+            r = {"energy": -b.vdd * got[f"e_{key}"], "charge": abs(got[f"q_{key}"]), "out": {},
+                 "levels": {o: (got.get(f"b_{key}_{o}"), got.get(f"v_{key}_{o}"))
+                            for o in c["outputs"]}}
             for o, odir in outs.items():
                 ko = f"{key}_{o}"
                 want = b.vdd if odir == "rise" else 0.0

@@ -5,8 +5,10 @@ signoff/libsim.py.
 flop_point(): one run per (clock transition, Q load) of a clock sequence
   that makes Q rise and fall at each capturing edge type and leaves Q alone
   at an edge of each type; per edge the CLK -> Q delay and transition, the
-  supply energy and the clock-source charge of the edge's half slot, and
-  the D-source charge of each D transition (D ramps at the same transition).
+  supply energy and the clock-source charge of the edge's half slot, Q
+  just before the edge and at the slot's end (the check's timing_sense),
+  and the D-source charge of each D transition (D ramps at the same
+  transition).
   rising: R(D0) F R(D1: Q rise) F(-) R(D1: -) F R(D0: Q fall)
   both  : R(D0) F(D0: -) R(D1: Q rise) F(D0: Q fall) R(D0: -) F(D1: Q rise)
           R(D0: Q fall)
@@ -21,7 +23,12 @@ search(): setup or hold of one edge type and D direction by the 1.1 x
   1.1 x d_ref (interpolated from the trials so far; a quarter split when
   that missed), until the bracket [largest failing, smallest passing] is
   SEARCH_RES wide; the result is its passing end.  Q is set to the other
-  value by an earlier capturing edge.
+  value by an earlier capturing edge; the edges before the test edge ramp
+  at the faster of the two transitions, a settling time apart, and D moves
+  within far = D ramp + the longer part of the clock ramp around its
+  threshold + settling time of the test edge's threshold crossing (the
+  bracket is [-far, far]; hold: D takes the captured value far + 2 D ramps
+  before the edge).
 flop_leakage(): CLK and D walked through every (CLK, D) state with Q low
   and Q high where the flop allows it, each state met after more than one
   history; the power drawn from VPWR, CLK and D is averaged over the last
@@ -83,12 +90,14 @@ class FlopBench(Bench):
                 f"C_q {self.q} 0 1f", ".control", "set noaskquit", "set num_threads=1"]
 
     def clock(self, types, times, ramp):
-        """PWL points: the clock starts at the level before the first edge."""
+        """PWL points: the clock starts at the level before the first edge;
+        `ramp` of every edge or a list of one per edge."""
         v = {"R": self.vdd, "F": 0.0}
         lvl = 0.0 if types[0] == "R" else self.vdd
         pts = [(0.0, lvl)]
-        for ty, t in zip(types, times):
-            pts += [(t, lvl), (t + ramp, v[ty])]
+        ramps = ramp if isinstance(ramp, list) else [ramp] * len(types)
+        for ty, t, r in zip(types, times, ramps):
+            pts += [(t, lvl), (t + r, v[ty])]
             lvl = v[ty]
         return pts
 
@@ -99,7 +108,8 @@ class FlopBench(Bench):
 
 def flop_point(short, cond, points):
     """{(point index, edge index): {"edge", "q": (before, after), "energy",
-    "clk_charge", "d": (direction, charge) or None, "delay", "transition"}}
+    "clk_charge", "d": (direction, charge) or None, "levels": (V of Q before,
+    after), "delay", "transition"}}
     over the schedule, at each (clock transition s, load F) of `points`."""
     b = FlopBench(short, cond)
     sched, walk = schedule(b.c), q_walk(b.c)
@@ -128,6 +138,7 @@ def flop_point(short, cond, points):
             lines += b.meas(f"e_{key}", f"integ i(vdd) from={fmt(t)} to={fmt(tb)}")
             lines += b.meas(f"c_{key}", f"integ i(v_clk) from={fmt(t)} to={fmt(tb)}")
             lines += b.meas(f"v_{key}", f"find v({b.q}) at={fmt(tb)}")
+            lines += b.meas(f"b_{key}", f"find v({b.q}) at={fmt(t)}")
             if k in dchg:
                 tm = dchg[k][1]
                 lines += b.meas(f"q_{key}", f"integ i(v_d) from={fmt(tm)} to={fmt(t - 2e-12)}")
@@ -145,7 +156,8 @@ def flop_point(short, cond, points):
                                f"(see {b.dir}/clk_to_q.log)")
         r = {"edge": ty, "q": (q0, q1), "energy": -b.vdd * got[f"e_{key}"],
              "clk_charge": abs(got[f"c_{key}"]),
-             "d": (dch[0], abs(got[f"q_{key}"])) if dch else None}
+             "d": (dch[0], abs(got[f"q_{key}"])) if dch else None,
+             "levels": (got.get(f"b_{key}"), vq)}
         if q0 is not None and q1 != q0:
             if f"d_{key}" not in got or f"t_{key}" not in got:
                 raise SignoffError(f"{short}: no CLK->Q delay at edge {k} point {p} "
@@ -162,16 +174,25 @@ def search(short, cond, kind, edge, ddir, clk_slew, d_slew, load):
     b = FlopBench(short, cond)
     vdd = b.vdd
     cr, dr = b.ramp(clk_slew), b.ramp(d_slew)
-    half = b.half_slot(max(cr, dr), load, SEARCH_SETTLE) + 2 * dr
+    th_c = cond[f"in_{'rise' if edge == 'R' else 'fall'}"]
+    pr = min(cr, dr)                                  # ramp of the edges before the test edge
+    settle = b.half_slot(0.0, load, SEARCH_SETTLE)    # Q settling after a clock ramp
+    # D this far from the edge's threshold crossing leaves it undisturbed
+    far = dr + max(th_c, 1 - th_c) * cr + settle
     # captured value X; the edge before the test edge captures the other one
     x_val = (1 if ddir == "rise" else 0) if kind == "setup" else (0 if ddir == "rise" else 1)
     if edge == "F":
         types = ["R", "F"]
     else:
         types = ["F", "R"] if b.both else ["R", "F", "R"]
-    times = [0.3e-9 + half + 2 * half * k for k in range(len(types))]
-    clk = b.clock(types, times, cr)
-    tc = times[-1] + cr * cond[f"in_{'rise' if edge == 'R' else 'fall'}"]
+    # edges a slot apart, then room for D's moves before the test edge (the
+    # bracket [-far, far]; hold: X crossing xc before the edge)
+    xc = far + 2 * dr
+    lead = (xc if kind == "hold" else far) + dr + pr + settle
+    times = [0.3e-9 + (2 * k + 1) * (pr + settle) for k in range(len(types) - 1)]
+    times.append(times[-1] + lead)
+    clk = b.clock(types, times, [pr] * (len(types) - 1) + [cr])
+    tc = times[-1] + cr * th_c
     th_d = cond[f"in_{ddir}"]          # D's threshold crossing: a fraction th_d into its ramp
     pre = 1 - x_val
 
@@ -179,13 +200,15 @@ def search(short, cond, kind, edge, ddir, clk_slew, d_slew, load):
         if kind == "setup":        # pre, then X crossing its threshold x before the clock
             t = tc - x - th_d * dr
             return [(0.0, pre * vdd), (t, pre * vdd), (t + dr, x_val * vdd)]
-        t0 = tc - half              # X from half a slot before the edge, pre again x after it
+        t0 = tc - xc - th_d * dr    # X crossing xc before the edge, pre again x after it
         t = tc + x - th_d * dr
         return [(0.0, pre * vdd), (t0, pre * vdd), (t0 + dr, x_val * vdd),
                 (t, x_val * vdd), (t + dr, pre * vdd)]
-    lo, hi = (-half / 2, half - 2 * dr) if kind == "setup" else (-half + 3 * dr, half / 2)
-    return _search(b, f"{kind}_{edge}_{ddir}", lambda x: clk, dwave, lambda x: tc, x_val,
-                   lo, hi, tc + half, load)
+    tag = f"{kind}_{edge}_{ddir}" + ("" if d_slew == clk_slew else
+                                     f"_{clk_slew * 1e9:g}_{d_slew * 1e9:g}")
+    # the window ends far after the edge (hold: once D is pre again at x = far)
+    tstop = tc + far + (dr if kind == "hold" else 0.0)
+    return _search(b, tag, lambda x: clk, dwave, lambda x: tc, x_val, -far, far, tstop, load)
 
 
 def pulse_width(short, cond, level, clk_slew, load):
