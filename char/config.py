@@ -40,13 +40,22 @@ RAMP = SLEW_HI - SLEW_LO        # a linear ramp of full-swing time slew/RAMP
 
 SETTLE_TOL = 0.03               # outputs must settle within 3% of VDD
 PUSHOUT = 1.10                  # setup/hold/pulse-width: clock-to-Q <= 1.1 x reference
-BISECT_STEPS = 10
+BISECT_STEPS = 10               # at least this many halvings of a setup/hold/pulse-width
+BISECT_RES = 2e-12              # bracket, and on until it is this narrow (the slow-clock and
+                                # slow-D brackets are 5-12 ns wide: 10 halvings left 5-11 ps)
 CHECK_TMAX = 10e-12             # fine reference: max step of the check trials / FINE_DIV
 
 # deck files, logs and trimmed model files (CHAR_OUT_DIR overrides, e.g. for
 # a second run beside another)
 OUT_DIR = os.environ.get("CHAR_OUT_DIR", os.path.join("build", "char"))
 RC_DIR = os.path.join("build", "signoff")
+
+
+def bisect_steps(lo, hi):
+    """Halvings of a bisection from [lo, hi]: BISECT_STEPS, more while the
+    bracket is wider than BISECT_RES."""
+    import math
+    return max(BISECT_STEPS, math.ceil(math.log2((hi - lo) / BISECT_RES)))
 
 
 def drive(short):

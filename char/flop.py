@@ -15,7 +15,7 @@ Q must settle within 3% of VDD before D moves, or the run fails.
 
 Setup / hold (one deck for every edge type x constraint x D direction x
 point of the CONSTR_SLEWS_NS x CONSTR_SLEWS_NS table, and the pulse
-widths): bisection (BISECT_STEPS halvings) inside ngspice's control
+widths): bisection (config.bisect_steps halvings) inside ngspice's control
 language on x = time from the D 50% crossing to the clock 50% crossing
 (setup: D before the clock; hold: D after).  Q is preset to the opposite
 value by an earlier capturing edge (a double-edge flop's clock starts high
@@ -268,7 +268,7 @@ class _Search:
 
 def _bisect_lines(srch, nck, nq, vdd, names):
     """Reference run at hi (delay dref; it is also the hi trial, which must
-    pass), a trial at lo (must fail), then BISECT_STEPS halvings (unrolled).
+    pass), a trial at lo (must fail), then config.bisect_steps halvings (unrolled).
     Values that outlive a plot are kept in `set` variables (`destroy all`
     removes every vector).  Echoes CHAR dref_/lofail_/hipass_/x_<key>."""
     want, var, k = srch.want, srch.var, srch.key
@@ -301,7 +301,7 @@ def _bisect_lines(srch, nck, nq, vdd, names):
     lines += [f"set blo = {fmt(srch.lo)}", f"set bhi = {fmt(srch.hi)}"]
     # halvings only inside a good bracket (a broken one is an error anyway)
     lines += ["if $hp = 1", "if $lp = 0"]
-    for _ in range(config.BISECT_STEPS):
+    for _ in range(config.bisect_steps(srch.lo, srch.hi)):
         lines += [f"let {var} = ($blo + $bhi) / 2", f"set xv = \"$&{var}\""]
         lines += srch.setup(var) + [tran] + judge("set bhi = $xv", "set blo = $xv")
     lines += ["end", "end", f"echo CHAR x_{k} $bhi"]
@@ -483,7 +483,7 @@ def _window_floor(short, corner, cons, tables):
         if kind != "hold":
             continue
         for (a, b), sr in pts:
-            step = (sr.hi - sr.lo) / 2 ** config.BISECT_STEPS
+            step = (sr.hi - sr.lo) / 2 ** config.bisect_steps(sr.lo, sr.hi)
             need = max(step - cons[("setup", edge, sdir)][a][b] for sdir in ("rise", "fall"))
             if cons[(kind, edge, hdir)][a][b] < need:
                 print(f"[char] {corner} {short}: hold {edge} D {hdir} point {a},{b} raised "

@@ -38,7 +38,8 @@ HEADER = """/*
  *   that direction, in a clock-to-Q run with a {captmax:g} ps maximum step).
  * leakage_power: VDD * I(VDD) at the DC operating point per input state.
  * Flops: clock-to-Q tables like the arcs above (index_1 = CLK transition);
- *   setup/hold: bisection ({bisect} halvings) on the D-to-CLK time (50%
+ *   setup/hold: bisection (at least {bisect} halvings, until the bracket is
+ *   {bres:g} ps or less) on the D-to-CLK time (50%
  *   points) until clock-to-Q (Q load index 0) exceeds 1.1 x its value with
  *   the change far away, tables {constr} ns (clock transition x data
  *   transition); a hold that would make setup + hold (either D direction,
@@ -294,7 +295,8 @@ def write(path, corner, results, failed=()):
                          tmax=config.LTE_TMAX * 1e12, rampn=config.RAMP_N,
                          creltol=config.CHECK_RELTOL, cchgtol=config.CHECK_CHGTOL,
                          ctrtol=config.CHECK_TRTOL,
-                         bisect=config.BISECT_STEPS, lreltol=config.LEAK_RELTOL,
+                         bisect=config.BISECT_STEPS, bres=config.BISECT_RES * 1e12,
+                         lreltol=config.LEAK_RELTOL,
                          labstol=config.LEAK_ABSTOL, lgmin=config.LEAK_GMIN,
                          lwin=flop.LEAK_WINDOW * 1e6, lphase=flop.LEAK_PHASE * 1e6,
                          maxs=config.SLEWS_NS[-1], captmax=config.FLOP_CAP_TMAX * 1e12,

@@ -471,7 +471,7 @@ module sky130_cl7__detffs_1 (D, CLK, Q, VGND, VNB, VPB, VPWR);
     (negedge CLK => (Q +: D)) = (0.244:0.335:0.500, 0.194:0.272:0.421);
     (posedge CLK => (Q +: D)) = (0.165:0.228:0.346, 0.164:0.241:0.390);
     $setuphold(posedge CLK, D, 0.104:0.152:0.232, 0.031:0.044:0.063);
-    $setuphold(negedge CLK, D, 0.104:0.145:0.224, 0.002:0.005:0.017);
+    $setuphold(negedge CLK, D, 0.104:0.145:0.222, 0.002:0.005:0.017);
   endspecify
 endmodule
 
@@ -486,7 +486,7 @@ module sky130_cl7__detffm_1 (D, CLK, Q, VGND, VNB, VPB, VPWR);
     (negedge CLK => (Q +: D)) = (0.321:0.440:0.672, 0.252:0.357:0.573);
     (posedge CLK => (Q +: D)) = (0.174:0.236:0.358, 0.195:0.293:0.485);
     $setuphold(posedge CLK, D, 0.121:0.185:0.340, 0.015:0.027:0.040);
-    $setuphold(negedge CLK, D, 0.248:0.330:0.488, -0.008:-0.013:-0.020);
+    $setuphold(negedge CLK, D, 0.248:0.330:0.486, -0.008:-0.013:-0.020);
   endspecify
 endmodule
 
@@ -514,6 +514,6 @@ module sky130_cl7__dff_1 (D, CLK, Q, VGND, VNB, VPB, VPWR);
   always @(posedge CLK) Q <= D;
   specify
     (posedge CLK => (Q +: D)) = (0.176:0.241:0.369, 0.213:0.322:0.541);
-    $setuphold(posedge CLK, D, 0.122:0.162:0.255, 0.002:0.003:0.009);
+    $setuphold(posedge CLK, D, 0.122:0.162:0.254, 0.002:0.003:0.007);
   endspecify
 endmodule

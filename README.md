@@ -91,11 +91,15 @@ Build output goes to `build/` (ignored): `build/gds/<cell>.gds`, the merged
     the tables stay within 2.1% of the worst state; with the previous single greedy cover
     of the (output, sense) pairs they were up to 50% below it.  The run prints the states
     per input.
-  - Setup and hold are bisected independently.  Where a hold would leave a setup + hold
+  - Setup and hold are bisected independently, at least 10 halvings and on until the
+    bracket is 2 ps or less (10 halvings alone left 5-11 ps at the 1.5 ns clock or D
+    transitions, always on the late side: the off-diagonal check of issue 18 found the ss
+    dff_1 setup at CLK 1.5 ns 9.9 ps above its measured value; the 0.03 / 0.03 ns entries
+    at tt and ff keep their 10 halvings).  Where a hold would leave a setup + hold
     window narrower than one bisection step, the hold is raised to that bound and the run
     says so: a clean `make` raises 18 hold entries (detffs_1, detffm_1 and dff_1, mostly at
-    the 1.5 ns clock transition), by up to 780 ps (`ss detffm_1: hold F D fall point 1,1
-    raised -1264.6 -> -485.0 ps`).  Those entries are that bound, not measured holds.
+    the 1.5 ns clock transition), by up to 790 ps (`ss detffm_1: hold F D fall point 1,1
+    raised -1271.2 -> -482.9 ps`).  Those entries are that bound, not measured holds.
   - Flop pin capacitance comes from its own clock-to-Q run with a 20 ps maximum step (under
     the 200 ps step of the other runs detffp_1's D fall charge at ss came out 14% high).
     Flop leakage is measured on the second of two walks through the (CLK, D) states (the
@@ -125,12 +129,28 @@ Build output goes to `build/` (ignored): `build/gds/<cell>.gds`, the merged
   - every input pin's rise, fall and mean capacitance at 0.18 ns / 0.5 fF x drive, worst
     state;
   - flops: clock-to-Q and Q/CLK internal power per edge type, D and CLK capacitance,
-    setup and hold of every edge type and D direction at 0.03 ns / 0.03 ns and the
-    minimum pulse widths at 0.01 ns (own search, to 2 ps; within 3% or 10 ps; a raised hold
-    may stand up to minus the smaller setup);
+    setup and hold of every edge type and D direction at 0.03 ns / 0.03 ns and off the
+    tables' diagonal at CLK 1.5 ns (detffp_1: its 0.4 ns limit) / D 0.03 ns (a transposed
+    table swaps those entries; at CLK 0.03 / D 1.5 ns the slow D makes the push-out too
+    flat to search at a 20 ps step), and the minimum pulse widths at 0.01 ns (own search,
+    to 2 ps; within 3% or 10 ps; a raised hold may stand up to minus the smaller setup at
+    the same point);
+  - `timing_sense` of every arc from the simulated response: per sensitizing state the
+    output's level before a rising input edge and at the end of its window (flops: Q at
+    each clock edge of the arc's type); all rising `positive_unate`, all falling
+    `negative_unate`, both `non_unate`;
   - leakage of every `when` state (combinational: DC operating point, within 10% or 10 fW;
     flops: within 10% of the range over the visits of that state, which spans up to 2x, so
     a halved flop leakage is caught only where its range is narrower).
+
+  Every limit has a case just past it and just inside it (`tests/test_libcheck_limits.py`):
+  for the first and last entry of every entry kind of 11 cells at each corner, a copy with
+  that one entry 10% of its allowance past the limit, above and below, must fail naming
+  it, and 10% inside must pass (the measured values are the check's own, kept, so no new
+  simulation); damaged files with every sense swapped or every constraint table transposed
+  fail (`tests/test_libcheck.py`).  Cases of issues 18 and 20: `tests/fixtures/c-r2-sense-axes`,
+  `tests/fixtures/c-r2-limits` (their items are applied to the measured value, not to the
+  file's: e.g. ff nand2_1 A->Y cell_rise is 0.99 x measured, so the file x 1.11 stays inside).
 
   The check found, besides issue 13's states: the setup/hold/pulse-width runs had left Q
   at the deck's 1 fF instead of the 0.5 fF x drive meant (dff_1's pulse-width reference

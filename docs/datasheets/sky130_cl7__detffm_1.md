@@ -39,8 +39,8 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 | tt | CLK -> Q | falling_edge | 0.080 | 3.00 | 0.3947 | 0.3251 | 46.25 | 74.34 |
 | tt | CLK | clock pin energy | 0.080 | - | - | - | -3.48 | 36.52 |
 | ss | CLK -> D | hold_falling | 0.030 | - | -0.0200 | -0.0800 | - | - |
-| ss | CLK -> D | hold_rising | 0.030 | - | 0.0400 | 0.0114 | - | - |
-| ss | CLK -> D | setup_falling | 0.030 | - | 0.1451 | 0.4879 | - | - |
+| ss | CLK -> D | hold_rising | 0.030 | - | 0.0400 | 0.0100 | - | - |
+| ss | CLK -> D | setup_falling | 0.030 | - | 0.1436 | 0.4864 | - | - |
 | ss | CLK -> D | setup_rising | 0.030 | - | 0.3397 | 0.2729 | - | - |
 | ss | CLK -> Q | rising_edge | 0.080 | 3.00 | 0.2934 | 0.4414 | 36.83 | 59.19 |
 | ss | CLK -> Q | falling_edge | 0.080 | 3.00 | 0.6063 | 0.5276 | 36.83 | 59.19 |

@@ -44,9 +44,9 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 | tt | CLK -> Q | rising_edge | 0.063 | 3.00 | 0.4321 | 0.4139 | 75.98 | 94.57 |
 | tt | CLK -> Q | falling_edge | 0.063 | 3.00 | 0.4558 | 0.4283 | 75.98 | 94.57 |
 | tt | CLK | clock pin energy | 0.063 | - | - | - | 67.03 | 67.32 |
-| ss | CLK -> D | hold_falling | 0.030 | - | 0.5427 | 0.5770 | - | - |
-| ss | CLK -> D | hold_rising | 0.030 | - | 0.6056 | 0.5599 | - | - |
-| ss | CLK -> D | setup_falling | 0.030 | - | -0.3895 | -0.2675 | - | - |
+| ss | CLK -> D | hold_falling | 0.030 | - | 0.5413 | 0.5770 | - | - |
+| ss | CLK -> D | hold_rising | 0.030 | - | 0.6056 | 0.5584 | - | - |
+| ss | CLK -> D | setup_falling | 0.030 | - | -0.3910 | -0.2675 | - | - |
 | ss | CLK -> D | setup_rising | 0.030 | - | -0.4098 | -0.3401 | - | - |
 | ss | CLK -> Q | rising_edge | 0.063 | 3.00 | 0.6942 | 0.6575 | 60.29 | 75.05 |
 | ss | CLK -> Q | falling_edge | 0.063 | 3.00 | 0.7140 | 0.6665 | 60.29 | 75.05 |

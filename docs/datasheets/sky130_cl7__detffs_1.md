@@ -39,10 +39,10 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 | tt | CLK -> Q | rising_edge | 0.080 | 3.00 | 0.1827 | 0.2112 | 26.26 | 44.50 |
 | tt | CLK -> Q | falling_edge | 0.080 | 3.00 | 0.2879 | 0.2442 | 26.26 | 44.50 |
 | tt | CLK | clock pin energy | 0.080 | - | - | - | -3.63 | 18.63 |
-| ss | CLK -> D | hold_falling | 0.030 | - | 0.0114 | 0.0171 | - | - |
-| ss | CLK -> D | hold_rising | 0.030 | - | 0.0629 | 0.0029 | - | - |
-| ss | CLK -> D | setup_falling | 0.030 | - | 0.0782 | 0.2235 | - | - |
-| ss | CLK -> D | setup_rising | 0.030 | - | 0.2235 | 0.2322 | - | - |
+| ss | CLK -> D | hold_falling | 0.030 | - | 0.0100 | 0.0171 | - | - |
+| ss | CLK -> D | hold_rising | 0.030 | - | 0.0629 | 0.0014 | - | - |
+| ss | CLK -> D | setup_falling | 0.030 | - | 0.0768 | 0.2221 | - | - |
+| ss | CLK -> D | setup_rising | 0.030 | - | 0.2221 | 0.2322 | - | - |
 | ss | CLK -> Q | rising_edge | 0.080 | 3.00 | 0.2820 | 0.3449 | 20.94 | 35.86 |
 | ss | CLK -> Q | falling_edge | 0.080 | 3.00 | 0.4325 | 0.3780 | 20.94 | 35.86 |
 | ss | CLK | clock pin energy | 0.080 | - | - | - | -2.70 | 14.76 |

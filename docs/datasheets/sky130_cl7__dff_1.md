@@ -36,8 +36,8 @@ Values at the table point with the input (or CLK) transition nearest 0.08 ns and
 | tt | CLK -> D | setup_rising | 0.030 | - | 0.1272 | 0.1621 | - | - |
 | tt | CLK -> Q | rising_edge | 0.080 | 3.00 | 0.1934 | 0.2872 | 17.07 | 18.55 |
 | tt | CLK | clock pin energy | 0.080 | - | - | - | -0.99 | 19.04 |
-| ss | CLK -> D | hold_rising | 0.030 | - | -0.0343 | 0.0086 | - | - |
-| ss | CLK -> D | setup_rising | 0.030 | - | 0.2293 | 0.2555 | - | - |
+| ss | CLK -> D | hold_rising | 0.030 | - | -0.0357 | 0.0072 | - | - |
+| ss | CLK -> D | setup_rising | 0.030 | - | 0.2293 | 0.2540 | - | - |
 | ss | CLK -> Q | rising_edge | 0.080 | 3.00 | 0.2988 | 0.4892 | 13.77 | 13.93 |
 | ss | CLK | clock pin energy | 0.080 | - | - | - | -0.71 | 15.00 |
 | ff | CLK -> D | hold_rising | 0.030 | - | 0.0016 | 0.0016 | - | - |
