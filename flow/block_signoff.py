@@ -632,10 +632,11 @@ def run_orfs(b):
             f"WORK_HOME={b.work_home}", f"PLATFORM_DIR={b.platform}",
             f"NUM_CORES={n}", "TMPDIR=/tmp"]
     log = os.path.join(d, "orfs.log")
-    common.run(make + ["clean_all"], cwd=ROOT, log=os.path.join(d, "orfs_clean.log"))
+    common.run(make + ["clean_all"], cwd=ROOT, log=os.path.join(d, "orfs_clean.log"),
+               env=common.orfs_env())
     for sub in ("results", "logs", "reports", "objects"):
         shutil.rmtree(os.path.join(b.work_home, sub), ignore_errors=True)
-    rc, out = common.run(make, cwd=ROOT, log=log, timeout=3600)
+    rc, out = common.run(make, cwd=ROOT, log=log, timeout=3600, env=common.orfs_env())
     if rc == 0 and os.path.isfile(os.path.join(b.res, "6_final.gds")):
         return True, f"ORFS routed {TOP} ({n} cores, log {log})"
     # the failed stage: the newest stage log and its first error

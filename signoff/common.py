@@ -105,6 +105,14 @@ def need_file(path, what):
 NGSPICE_ENV = {"OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "passive"}
 
 
+def orfs_env():
+    """The environment of an OpenROAD-flow-scripts `make`: without the
+    enclosing make's MAKEFLAGS (its -j and jobserver would run ORFS's
+    stages out of order: "No rule to make target ... 2_1_floorplan.sdc")."""
+    return {k: v for k, v in os.environ.items()
+            if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+
+
 def run(cmd, cwd=None, timeout=600, log=None, env=None):
     """Run a command, return (rc, combined output); output also saved to `log`."""
     need_tool(cmd[0])

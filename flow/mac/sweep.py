@@ -28,6 +28,7 @@ import subprocess
 import sys
 import time
 
+from signoff import common
 from signoff.common import SignoffError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -142,7 +143,8 @@ def run_flow(lib, util, cores, d):
         cmd.append(f"PLATFORM_DIR={CL7_PLATFORM}")
     with open(log, "w") as f:
         try:
-            subprocess.run(cmd, cwd=ROOT, stdout=f, stderr=subprocess.STDOUT, timeout=TIMEOUT)
+            subprocess.run(cmd, cwd=ROOT, stdout=f, stderr=subprocess.STDOUT, timeout=TIMEOUT,
+                           env=common.orfs_env())
         except subprocess.TimeoutExpired:
             pass
 
