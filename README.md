@@ -13,10 +13,13 @@ pull-ups.  Cell names are `sky130_cl7__<function>_<drive>`.
     make test    # sign-off loop on every cell (Magic + KLayout DRC in three
                  # contexts, netgen LVS, R+C extraction + ngspice at tt/ss/ff), then pytest
 
-`.ci/run` runs `make test`: 1580 s in the project's CI; 53 minutes pinned to 2 cores of one
-host here and 90 minutes on a 1.8x slower one, over the 60-minute budget, the Liberty step
-(issue 13's state screening) the largest part (breakdown in `reports/ci_time.md`, written by
-`.ci/time_report.py` from a run's log).  The machine needs the tools under `$PDK_ROOT`
+`.ci/run` runs `make test`: 2980 s (50 min) on 2 cores of this session's host (fresh clone,
+`taskset -c 0,1`).  Issue 22's host ran the Liberty step 1.9x slower, where the same run would
+take ~95 min: over the 60-minute budget.  The Liberty step (ngspice on every cell, tt/ss/ff,
+the worst-state screening of issue 13) is 62% of it and is not shortened without fewer
+simulations, a looser time step or not regenerating the files, which would loosen or skip a
+check (breakdown and reasons in `reports/ci_time.md`, from `.ci/time_report.py`).
+The machine needs the tools under `$PDK_ROOT`
 (sky130A) and on PATH: magic, netgen, klayout, ngspice.  Everything else is
 installed by `make` into `.venv`.
 
@@ -172,6 +175,11 @@ Build output goes to `build/` (ignored): `build/gds/<cell>.gds`, the merged
   `tests/fixtures/c-r2-setuphold-max`.
 
 ## Checks of the sign-off itself
+
+- KLayout DRC (`signoff/drc_klayout.py`): the sign-off loop runs the kit's deck once on the
+  placement contexts of every cell, each flattened into its own top cell 30 um apart (the
+  deck's longest rule distance is 6.3 um) and each report item given to the context its
+  cell names; the damage tests run the same path beside a clean tap_1 that must stay clean.
 
 - LVS (`tests/test_lvs_damage.py`): on inv_1, inv_2, nand2_1 and dff_1, an nMOS W or L in
   the CDL 1.5x the kit's netgen tolerance off (read from `sky130A_setup.tcl`, 1%) must
