@@ -60,8 +60,9 @@ def main(argv):
         if not libs:
             raise FileNotFoundError(f"{ROOT}/views/sky130_cl7__*.lib, build/views/sky130_cl7__*.lib:"
                                     " no Liberty file")
+        keep = {os.path.basename(x) for x in libs}
         for old in glob.glob(os.path.join(out, "lib", "*.lib")):
-            if os.path.basename(old) not in {os.path.basename(x) for x in libs}:
+            if os.path.basename(old) not in keep:
                 os.remove(old)
         for lib in libs:
             put(os.path.join(out, "lib"), lib)

@@ -50,13 +50,6 @@ def _deck(gds, top, rep, d, threads=1):
             for it in root.findall("./items/item")]
 
 
-def _run(d, ctx):
-    """One context alone: (count, Counter(rule -> n))."""
-    items = _deck(os.path.abspath(os.path.join(d, f"{ctx}.gds")), ctx,
-                  os.path.abspath(os.path.join(d, f"drc_klayout_{ctx}.xml")), d)
-    return len(items), collections.Counter(r for _, r in items)
-
-
 def _merge(names, path):
     """Every context of every cell flattened into its own top-level cell
     <full>__<context> of one layout, placed in rows GAP_UM apart."""
@@ -105,25 +98,21 @@ def check_many(names, build=True, threads=None):
         for ext in (".gds", ".xml", ".log"):
             os.remove(stem + ext)
     res = {n: {c: [0, collections.Counter()] for c in contexts.CONTEXTS} for n in names}
-    stray = [r for cell, r in items if cell.rsplit("__", 1)[0] not in full
-             or cell.rsplit("__", 1)[-1] not in contexts.CONTEXTS]
+    stray = []
     for cell, rule in items:
         f, _, ctx = cell.rpartition("__")
         if f in full and ctx in contexts.CONTEXTS:
             r = res[full[f]][ctx]
             r[0] += 1
             r[1][rule] += 1
+        else:
+            stray.append(rule)
     if stray:       # not in a context cell: nobody can be said clean
         for n in names:
             for c in contexts.CONTEXTS:
                 res[n][c][0] += len(stray)
                 res[n][c][1].update(f"{r} (outside the contexts)" for r in stray)
     return {n: {c: tuple(v) for c, v in r.items()} for n, r in res.items()}
-
-
-def check(name, build=True):
-    """Return {context: (count, Counter(rule -> n))}."""
-    return check_many([name], build)[name]
 
 
 def report(name, result):
@@ -138,15 +127,12 @@ def report(name, result):
     return ok
 
 
-def _one(name, args, build=True):
-    """KLayout sky130A_mr.drc (feol, beol, offgrid) on each context; PASS with 0 items."""
-    return report(name, check(name, build))
-
-
 def main(argv=None):
     """All the cells named in one deck run."""
     import argparse
-    ap = argparse.ArgumentParser(prog="python3 -m signoff.drc_klayout", description=_one.__doc__)
+    ap = argparse.ArgumentParser(prog="python3 -m signoff.drc_klayout",
+                                 description="KLayout sky130A_mr.drc (feol, beol, offgrid) on "
+                                             "each context; PASS with 0 items.")
     ap.add_argument("cells", nargs="+", help="cell names (short or full)")
     a = ap.parse_args(argv)
     try:

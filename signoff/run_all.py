@@ -3,8 +3,9 @@
 Per cell: contexts, then (in parallel, concurrent.futures with
 the cores this process may use) drc-magic, lvs, and pex followed by
 sim; drc-klayout runs once on the contexts of every cell
-(drc_klayout.check_many) when they are all built.  Prints each step's progress lines, a summary table, writes
-build/signoff/summary.json, and exits 1 if any step of any cell fails.
+(drc_klayout.check_many) when they are all built.  Prints each step's
+progress lines, a summary table, writes build/signoff/summary.json, and
+exits 1 if any step of any cell fails.
 `all` stands for cells/library.py built() (cells with a layout script),
 or every cell when the library has no built().
 
@@ -95,7 +96,8 @@ def main(argv=None):
         try:
             res = drc_klayout.check_many(ns, build=False)
         except Exception as e:  # never a traceback
-            msg = str(e) if isinstance(e, SignoffError) else f"internal error {type(e).__name__}: {e}"
+            msg = (str(e) if isinstance(e, SignoffError)
+                   else f"internal error {type(e).__name__}: {e}")
             common.emit(f"[drc-klayout] FAIL: {msg}", err=True)
             return {n: (False, [f"[drc-klayout] {n} FAIL: {msg}"], time.time() - t0) for n in ns}
         out = {}
