@@ -13,10 +13,10 @@ pull-ups.  Cell names are `sky130_cl7__<function>_<drive>`.
     make test    # sign-off loop on every cell (Magic + KLayout DRC in three
                  # contexts, netgen LVS, R+C extraction + ngspice at tt/ss/ff), then pytest
 
-`.ci/run` runs `make test`: 2980 s (50 min) on 2 cores of this session's host (fresh clone,
-`taskset -c 0,1`).  Issue 22's host ran the Liberty step 1.9x slower, where the same run would
-take ~95 min: over the 60-minute budget.  The Liberty step (ngspice on every cell, tt/ss/ff,
-the worst-state screening of issue 13) is 62% of it and is not shortened without fewer
+`.ci/run` runs `make test`: 2812 s (47 min) on 2 cores of this session's host (fresh clone,
+`taskset -c 0,1`).  Issue 22's host ran the Liberty step 1.95x slower, where the same run would
+take ~92 min: over the 60-minute budget.  The Liberty step (ngspice on every cell, tt/ss/ff,
+the worst-state screening of issue 13) is 65% of it and is not shortened without fewer
 simulations, a looser time step or not regenerating the files, which would loosen or skip a
 check (breakdown and reasons in `reports/ci_time.md`, from `.ci/time_report.py`).
 The machine needs the tools under `$PDK_ROOT`
